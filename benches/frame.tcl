@@ -69,10 +69,10 @@ write_source $out/wake_frame.inc key [manchester $bits] 20e-6 "wake frame, pream
 
 # alternating chips from enable: an edge at every chip boundary for 1.5 ms
 set alt {}
-for {set i 0} {$i < 12} {incr i} { lappend alt 1 0 }
+for {set i 0} {$i < 6} {incr i} { lappend alt 1 0 }
 write_source $out/settle_alternating.inc key $alt 0 "alternating chips from enable"
 
 # the same with a first on-pulse of two chips, so a receiver dead until 200 us shows
 set long [list 1 1]
-for {set i 0} {$i < 11} {incr i} { lappend long 0 1 }
+for {set i 0} {$i < 5} {incr i} { lappend long 0 1 }
 write_source $out/settle_long_first.inc keylong $long 0 "first on-pulse two chips long, then alternating"

@@ -104,49 +104,49 @@ C {lab_pin.sym} 20 1010 0 0 {name=l57 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 20 1070 0 0 {name=l58 sig_type=std_logic lab=VSS}
 T {gives the steering pair its balance point} 60 1080 0 0 0.15 0.15 {}
 T {attack current, steered into the hold cap or dumped} 0 1240 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1360 0 0 {name=Ma1 W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1360 0 0 {name=Ma1 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 1360 0 0 {name=l59 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 1360 0 0 {name=l60 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1330 0 0 {name=l61 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1390 0 0 {name=l62 sig_type=std_logic lab=S}
-T {4 nA attack unit, tau_a about 100 us on 10 pF} 60 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1360 0 0 {name=Ma2 W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {2 nA attack unit, tau_a about 200 us on 10 pF} 60 1400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1360 0 0 {name=Ma2 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 1360 0 0 {name=l63 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 480 1360 0 0 {name=l64 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 1330 0 0 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 1390 0 0 {name=l66 sig_type=std_logic lab=SB}
 T {boost unit} 520 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1360 0 0 {name=Ma4 W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1360 0 0 {name=Ma4 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 900 1360 0 0 {name=l67 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 940 1360 0 0 {name=l68 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 1330 0 0 {name=l69 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 1390 0 0 {name=l70 sig_type=std_logic lab=SB}
 T {boost unit} 980 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 1360 0 0 {name=Ma5 W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 1360 0 0 {name=Ma5 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1360 1360 0 0 {name=l71 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1400 1360 0 0 {name=l72 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1400 1330 0 0 {name=l73 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1400 1390 0 0 {name=l74 sig_type=std_logic lab=SB}
 T {boost unit} 1440 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 1360 0 0 {name=Ma6 W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 1360 0 0 {name=Ma6 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 1360 0 0 {name=l75 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1860 1360 0 0 {name=l76 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1860 1330 0 0 {name=l77 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1860 1390 0 0 {name=l78 sig_type=std_logic lab=SB}
 T {boost unit} 1900 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1360 0 0 {name=Ma7 W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1360 0 0 {name=Ma7 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2280 1360 0 0 {name=l79 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 2320 1360 0 0 {name=l80 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2320 1330 0 0 {name=l81 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2320 1390 0 0 {name=l82 sig_type=std_logic lab=SB}
 T {boost unit} 2360 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1680 0 0 {name=Ma8 W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1680 0 0 {name=Ma8 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 1680 0 0 {name=l83 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 1680 0 0 {name=l84 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1650 0 0 {name=l85 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1710 0 0 {name=l86 sig_type=std_logic lab=SB}
 T {boost unit} 60 1720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1680 0 0 {name=Ma9 W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1680 0 0 {name=Ma9 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 1680 0 0 {name=l87 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 480 1680 0 0 {name=l88 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 1650 0 0 {name=l89 sig_type=std_logic lab=VDD}
