@@ -31,5 +31,26 @@ foreach path [test_files $root] {
     }
 }
 
+# the correlator's self-checking Icarus bench, built by make test
+set bench [file join $root .. build logic argil_corr_tb.vvp]
+if {![file exists $bench]} {
+    puts "logic bench: $bench is missing, counted as one failure"
+    incr failed
+} else {
+    set status [catch {exec vvp -n -N $bench 2>@1} output]
+    puts $output
+    if {[regexp {(\d+) passed, (\d+) failed\s*$} $output -> benchPassed benchFailed]} {
+        incr passed $benchPassed
+        incr failed $benchFailed
+    } else {
+        puts "logic bench: no summary line, counted as one failure"
+        incr failed
+    }
+    if {$status} {
+        puts "logic bench: exited with an error, counted as one failure"
+        incr failed
+    }
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0 || $passed + $failed == 0}]

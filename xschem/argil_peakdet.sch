@@ -207,12 +207,12 @@ C {lab_pin.sym} 480 2320 0 0 {name=l124 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 2290 0 0 {name=l125 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 480 2350 0 0 {name=l126 sig_type=std_logic lab=VSS}
 T {wide diode} 520 2360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 2320 0 0 {name=Mr3 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 920 2320 0 0 {name=Mr3 W=0.42 L=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 2320 0 0 {name=l127 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 940 2320 0 0 {name=l128 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 2290 0 0 {name=l129 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 940 2350 0 0 {name=l130 sig_type=std_logic lab=VSS}
-T {1:100 gives 30 pA, tau_r near 10 ms} 980 2360 0 0 0.15 0.15 {}
+T {1:86 gives 35 pA, tau_r near 10 ms} 980 2360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 2320 0 0 {name=Mpd2 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1360 2320 0 0 {name=l131 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1400 2320 0 0 {name=l132 sig_type=std_logic lab=VSS}
@@ -236,13 +236,13 @@ C {lab_pin.sym} 940 2640 0 0 {name=l142 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 2610 0 0 {name=l143 sig_type=std_logic lab=TM}
 C {lab_pin.sym} 940 2670 0 0 {name=l144 sig_type=std_logic lab=VSS}
 T {timer cleared while off} 980 2680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 2640 0 0 {name=Mt3 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 2640 0 0 {name=Mt3 W=0.42 L=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1360 2640 0 0 {name=l145 sig_type=std_logic lab=TM}
 C {lab_pin.sym} 1400 2640 0 0 {name=l146 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1400 2610 0 0 {name=l147 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 1400 2670 0 0 {name=l148 sig_type=std_logic lab=VSS}
 T {long, limits the through current of the slow edge} 1440 2680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1840 2640 0 0 {name=Mt4 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 2640 0 0 {name=Mt4 W=0.42 L=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 2640 0 0 {name=l149 sig_type=std_logic lab=TM}
 C {lab_pin.sym} 1860 2640 0 0 {name=l150 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1860 2610 0 0 {name=l151 sig_type=std_logic lab=VDD}
@@ -278,7 +278,7 @@ C {lab_pin.sym} 1400 2960 0 0 {name=l170 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1400 2930 0 0 {name=l171 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1400 2990 0 0 {name=l172 sig_type=std_logic lab=VP}
 T {follower makes the preset stiff enough to charge 10 pF in a few us} 1440 3000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 2960 0 0 {name=Mp5 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 2960 0 0 {name=Mp5 W=0.42 L=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 2960 0 0 {name=l173 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 1860 2960 0 0 {name=l174 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1860 2930 0 0 {name=l175 sig_type=std_logic lab=VP}

@@ -1,0 +1,88 @@
+Design notes
+============
+
+Failures met while building the first transistor-level receiver, each with its cause and the fix that is now in the schematics. Figures are from ngspice runs at tt, 1.8 V, 27 C unless a corner is named.
+
+Preamp
+------
+
+Low gain with the pair's well at VDD
+   The first preamp gave a gain of 2.3 instead of about 5. The lvt pair sat with its sources near 0.9 V and its well at VDD, so the body effect lowered its transconductance, and 300 kohm loads were too small. The pair now has its own well tied to the tail node and 500 kohm loads, which gives 13.2 dB (4.6) at 0.6 uA a side.
+
+VGA
+---
+
+Gain limited by the output conductance of gm1
+   With a plain NMOS pair the VGA gain saturated near 25 dB whatever gm2 was, and the gain followed i_gain with a slope of only 0.86 near I_MAX. The drain conductance of the pair (about 30 to 50 nS at 250 nA, even at L = 4 um) was comparable to gm2. NMOS cascodes on the pair restored a slope of 0.95 from I_MAX down to 100 nA.
+
+Pair in triode at I_MAX
+   With the input bias and the cascode bias taken from equal lvt diodes, the cascode sources sat at the tail voltage and the pair had no drain-source voltage at 1 uA. The input bias is now a regular-vt diode (inputs near 0.83 V, tail near 0.29 V) and the cascode bias an lvt diode.
+
+Slow start of the input bias
+   While powered down the bias nodes were pulled to VDD. At enable the coupling networks had to be discharged through a 25 nA sink, and the Gm1 inputs took more than 150 us to come down. The bias nodes are now held at VSS while off and are pulled up by their diodes at enable.
+
+Power-down current through the bias diodes
+   Holding those nodes at VSS left their diode-connected PMOS devices fully on: the receiver drew 41.9 uA with EN low (the power-down row allows 50 nA). Each diode now has a PMOS switch in series from VDD, opened while off. The power-down bench then gave 1.25 nA at tt and 41.8 nA at ff_hot.
+
+Output offset that moved with the gain
+   With the gm2 reference taken from a separate diode, the gm1 mirror saw different drain voltages at different i_gain, and the output offset moved with the gain. When the clamp let go the step passed the output high-pass and the detector held a peak 50 mV too high, so the gain stayed 10 dB low for a millisecond. The reference is now the mirror's own diode node, so both mirror devices see equal drain voltages at every gain. That node moves with i_gain, and the rectifier takes it as its reference too.
+
+Slow mirror at low i_gain
+   A W = 8, L = 8 um mirror put about 1 pF on its gate node. When i_gain fell quickly the output device kept sourcing the old current and the output jumped by 40 mV. The mirror is now W = 2, L = 4 um.
+
+Offset of the output high-pass
+   The gm-C resistor of the output high-pass, a 5 nA OTA with L = 2 um devices, had 2 mV of systematic offset from drain-induced barrier lowering, so the rectifier saw an asymmetric carrier. Its devices are now L = 8 um.
+
+Peak detector
+-------------
+
+Preset too slow to charge the hold
+   The preset level was first a plain diode carrying 9 nA, which charges the 10 pF hold at under 1 mV/us. A source follower now drives the preset, with a pull-down so that its loop can also lower the hold.
+
+Comparator driven backwards by its own pull-up
+   Disabling the attack by pulling the comparator output to VDD forward-biased the output device into the mirror and drew 20 uA during the start-up hold. The attack is now disabled by a switch in the steering path.
+
+Boosted attack carried past the knee
+   With the boost controlled by CLAMP alone, the hold reached 2.5 times the knee before the controller (4 to 5 us of lag) let the clamp go, and the gain stayed 11 dB low for a millisecond at 1 mV. The boost is now also cut by a local comparison of the hold with a reference just above the knee.
+
+Controller
+----------
+
+Oscillation with no envelope
+   With no carrier the controller oscillated at about 285 kHz between 0.85 and 1.35 V. The 5.5 Mohm feedback resistor carries about 0.2 pF of its own, which adds lag inside the loop, and the Miller capacitor had been cut to 36 fF for speed. A 0.1 pF capacitor across R2 and a 0.13 pF Miller capacitor made it stable at every envelope level.
+
+Comparator stage too weak for an inverter
+   The 5T comparators in the controller and the slicer could not pull their outputs past an inverter's threshold because of their input common mode. A second gain stage, a single transistor with a current-source load, now follows each of them.
+
+Rectifier
+---------
+
+Mirror ratios off by bins
+   Copies of 1, 2 and 4 times a unit, drawn as wider devices, came out 1 : 1.66 because the widths fall in different model bins, and a 16 nA pedestal appeared at the slicer input. Every ratio is now made of equal unit devices, and the mean branch current that is subtracted comes from a replica pair and replica winner-take-all with both inputs at the reference.
+
+Winner-take-all limit cycle and slow hand-over
+   With L = 8 um devices the winner-take-all node carried about 1.3 pF, and the loop oscillated at 800 kHz with no input. Capacitors on the branch nodes stopped it, but the hand-over at each zero crossing then became so slow that the copies fell below the mean branch current. Unit devices of W = 1, L = 2 um removed both faults.
+
+Rectifier sinks out of saturation
+   The slicer's filter resistor first returned to VSS, so the subtracting sinks worked at 50 mV of drain voltage and behaved as resistors. Both slicer resistors now return to a common node near 0.5 V.
+
+Slicer threshold
+   The threshold is a fraction of the held peak, so the ratio depends on how the rectified average relates to the crest after the real rectifier. At 27 mV of VGA output the on-level of the filtered signal was 56 mV above its off-level, against 79 mV for the held peak through the matched resistor. The threshold is now 2/8 of the held peak (40 % of the on-level) while SLICE is high and 3/8 (60 %) while it is low.
+
+Loop dynamics
+-------------
+
+Attack spread and ring
+   The attack bench at tt gave the 1 to 2 mV step a 63 % time of 10.0 us and the 20 to 40 mV step 7.6 us, a spread of 32.8 %, with 1.8 dB of ring on the high step. The detector's attack is slew-limited in the log domain, so its speed depends on how far the crest is above the hold, and the high step reaches the VGA output compressed (3.9 dB). Halving the attack current cut the ring to 0.1 dB but widened the spread to 43.5 %. Lowering alpha from 11 to 9 gave 39.2 % and 0.84 dB. The halved attack current is kept, because it meets the ring row. The spread row is listed as unmet.
+
+Correlator
+----------
+
+Pulse-width split of three-chip intervals
+   Splitting a three-chip interval by the measured on-pulse width fails at 45 us of duty distortion: a one-chip pulse stretched by 45 us and a two-chip pulse shortened by 45 us both count 6 clocks. The split now follows from the previous run (three chips less the previous run), which duty distortion does not change.
+
+Benches
+-------
+
+Keying source that kept rising
+   An ngspice B-source pwl() extends its last segment beyond the last point. A 20 to 50 mV step written that way kept growing, and the preamp outputs swung from -0.7 V to 1.8 V. Keying waveforms are now PWL voltage sources generated by benches/frame.tcl, and steps end on a flat segment.
