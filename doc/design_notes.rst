@@ -30,6 +30,9 @@ Output offset that moved with the gain
 Slow mirror at low i_gain
    A W = 8, L = 8 um mirror put about 1 pF on its gate node. When i_gain fell quickly the output device kept sourcing the old current and the output jumped by 40 mV. The mirror is now W = 2, L = 4 um.
 
+Offset current beyond the range of gm2
+   Under mismatch (tt_mm, 6 fixed seeds, operating point at I_MAX) the VGA output sat 47 to 248 mV from its reference, because the offset current of a W = 10, L = 1 um pair and a weak-inversion mirror exceeded the 20 nA that gm2 could carry. Most mismatch samples of the wake bench then gave no slicer edges. The pair is now W = 40, L = 4 um, the mirror W = 2, L = 10 um (strong inversion at I_MAX), and gm2 carries 100 nA a side with 14 Mohm of degeneration. Eight seeds then gave 17 to 115 mV, within gm2's linear range. The input bias diode was widened so that the tail keeps 0.16 V at ss, 1.62 V, 0 C with the larger pair.
+
 Offset of the output high-pass
    The gm-C resistor of the output high-pass, a 5 nA OTA with L = 2 um devices, had 2 mV of systematic offset from drain-induced barrier lowering, so the rectifier saw an asymmetric carrier. Its devices are now L = 8 um.
 
@@ -44,6 +47,9 @@ Comparator driven backwards by its own pull-up
 
 Boosted attack carried past the knee
    With the boost controlled by CLAMP alone, the hold reached 2.5 times the knee before the controller (4 to 5 us of lag) let the clamp go, and the gain stayed 11 dB low for a millisecond at 1 mV. The boost is now also cut by a local comparison of the hold with a reference just above the knee.
+
+Model bin with a negative Pclm at ss
+   Three W = 0.42, L = 20 um devices of the peak detector fall in a bin whose Pclm is negative at ss, and ngspice stopped with a fatal parameter check at both ss corners, so no bench with the detector ran there. They are now L = 18 um, which no longer trips the check.
 
 Controller
 ----------

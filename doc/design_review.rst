@@ -103,3 +103,51 @@ Each finding of the plan reviews, with the case that fails, its severity, what w
      - The boost stops at a local knee reference, and the rectifier saturates at 3.5 times the clamp level.
      - cold-enable wake runs at 2.5, 5, 10 and 20 mV at every corner are not built yet
      - no
+   * - R3-1
+     - The VGA has no DC feedback, so at maximum gain the offset current of gm1 (about 22 nA from the pair and 32 nA from a weak-inversion mirror, one sigma) exceeds what gm2 can carry and puts the output near a rail.
+     - serious
+     - The pair is W = 40, L = 4 um, the mirror runs in strong inversion at I_MAX, and gm2 carries 100 nA a side. In 8 fixed seeds at tt the output then sits 17 to 115 mV from its reference, inside gm2's range. No offset servo is added.
+     - mismatch rows pattern_mismatch, envelope_mismatch and attack_mismatch
+     - yes, tt (sign-off run)
+   * - R3-2
+     - The gm-C resistor of the output high-pass and the rectifier pair add a few mV of offset at the rectifier, and with the threshold as a fixed fraction of the held peak a carrier-off offset can hold SLICE high.
+     - serious
+     - Not fixed yet. The threshold ratio was set from the typical chain (40 % of the measured on-level while SLICE is high, 60 % while low), and the offsets were not reduced.
+     - mismatch rows pattern_mismatch, pattern_mismatch_50mv and settle_mismatch
+     - yes, tt (sign-off run); listed as unmet
+   * - R3-3
+     - The slew-limited attack with alpha = 11 closes in microseconds, so the carrier phase at the step and the controller lag decide the attack figures and their spread.
+     - serious
+     - The attack current was halved, which meets the ring row. The spread is still unmet, and a proportional attack is not built.
+     - bench attack; a sweep of the step over the carrier phase is not built
+     - attack yes, all corners; phase sweep no
+   * - R3-4
+     - With a falling latency of 68 us, a sample at the sent chip centre reads every on-to-off chip as wrong.
+     - serious
+     - Already handled: the settle measurement samples each chip at its centre plus the rising latency, and the runs show latencies of 22 to 50 us.
+     - tcltest cases of meas::settle_time; bench settle
+     - yes, all corners
+   * - R3-5
+     - The envelope row does not say which node it measures, and the typical figure leaves little margin.
+     - serious
+     - The envelope bench measures the rectifier's input (OUTP against OUTN). The row is met at tt, ss_hot and ff_hot and missed at ss_cold, where the cause is not found yet.
+     - bench envelope
+     - yes, all corners
+   * - R3-6
+     - The 35 pA release has no leakage budget, and a short PMOS leaking into the hold at ff and 70 C would reverse it. With alpha = 11 a two-chip gap raises the gain by about 2 dB.
+     - minor
+     - Not addressed yet. The devices on the hold node are at least L = 1 um.
+     - a DC leakage bench of the hold node at ff_hot and a gap bench are not built
+     - no
+   * - R3-7
+     - With no carrier, input noise settles the held value near 3 nA, and the threshold then has no floor, so SLICE can chatter.
+     - minor
+     - Not addressed yet. ngspice transients carry no device noise, so no bench shows it.
+     - an active bench with a seeded noise source at the input is not built
+     - no
+   * - R3-8
+     - A class-A follower cannot charge the 10 pF hold to its preset within the 50 us start-up hold.
+     - minor
+     - Already handled: the preset is an NMOS source follower inside a loop, with a pull-down.
+     - bench settle at every corner
+     - yes, all corners

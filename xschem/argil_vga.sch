@@ -70,12 +70,12 @@ C {lab_pin.sym} 480 720 0 0 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 690 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 750 0 0 {name=l36 sig_type=std_logic lab=SB}
 T {cuts the diode while off, so the pull-down draws nothing} 520 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 920 720 0 0 {name=Mr4 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 920 720 0 0 {name=Mr4 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 720 0 0 {name=l37 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 940 720 0 0 {name=l38 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 690 0 0 {name=l39 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 940 750 0 0 {name=l40 sig_type=std_logic lab=VB}
-T {regular-vt drop puts the gm1 inputs near 0.85 V, leaving the tail and cascodes room} 980 760 0 0 0.15 0.15 {}
+T {regular-vt drop puts the gm1 inputs near 0.95 V, 0.71 V at ss 1.62 V 0 C, so the tail keeps 0.16 V there} 980 760 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 720 0 0 {name=Mpd3b W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1360 720 0 0 {name=l41 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1400 720 0 0 {name=l42 sig_type=std_logic lab=VSS}
@@ -98,12 +98,12 @@ C {lab_pin.sym} 20 1040 0 0 {name=l52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1010 0 0 {name=l53 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1070 0 0 {name=l54 sig_type=std_logic lab=SK}
 T {cuts the diode while off} 60 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1040 0 0 {name=Mr6 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1040 0 0 {name=Mr6 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 1040 0 0 {name=l55 sig_type=std_logic lab=VK}
 C {lab_pin.sym} 480 1040 0 0 {name=l56 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 1010 0 0 {name=l57 sig_type=std_logic lab=SK}
 C {lab_pin.sym} 480 1070 0 0 {name=l58 sig_type=std_logic lab=VK}
-T {lvt drop puts the cascode gates near 1.4 V} 520 1080 0 0 0.15 0.15 {}
+T {narrow lvt diode puts the cascode gates near 1.2 V, 0.9 V at ss 1.62 V 0 C} 520 1080 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 1040 0 0 {name=Mpd3c W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 1040 0 0 {name=l59 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 940 1040 0 0 {name=l60 sig_type=std_logic lab=VSS}
@@ -160,13 +160,13 @@ C {lab_pin.sym} 940 1680 0 0 {name=l88 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 1650 0 0 {name=l89 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 940 1710 0 0 {name=l90 sig_type=std_logic lab=VSS}
 T {1:1 tail} 980 1720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 1680 0 0 {name=M1a W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 1680 0 0 {name=M1a W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1360 1680 0 0 {name=l91 sig_type=std_logic lab=G1N}
 C {lab_pin.sym} 1400 1680 0 0 {name=l92 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1400 1650 0 0 {name=l93 sig_type=std_logic lab=C1A}
 C {lab_pin.sym} 1400 1710 0 0 {name=l94 sig_type=std_logic lab=T1}
-T {weak inversion up to 0.5 uA a side, small gate to limit coupling} 1440 1720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 1680 0 0 {name=M1b W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {160 um2 keeps the offset current near 1 % of the tail, which gm2 can absorb} 1440 1720 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 1680 0 0 {name=M1b W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1680 0 0 {name=l95 sig_type=std_logic lab=G1P}
 C {lab_pin.sym} 1860 1680 0 0 {name=l96 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1860 1650 0 0 {name=l97 sig_type=std_logic lab=C1B}
@@ -184,143 +184,155 @@ C {lab_pin.sym} 20 2000 0 0 {name=l104 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1970 0 0 {name=l105 sig_type=std_logic lab=VO}
 C {lab_pin.sym} 20 2030 0 0 {name=l106 sig_type=std_logic lab=C1B}
 T {matched to XM1e} 60 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 2000 0 0 {name=M1c W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 2000 0 0 {name=M1c W=2 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 2000 0 0 {name=l107 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 480 2000 0 0 {name=l108 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 1970 0 0 {name=l109 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 2030 0 0 {name=l110 sig_type=std_logic lab=OUTN}
-T {load diode, its drain is the output reference so the mirror sees equal drain voltages at every gain} 520 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 2000 0 0 {name=M1d W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {load diode, its drain is the output reference so the mirror sees equal drain voltages at every gain; long, so it runs in strong inversion at I_MAX and its mismatch stays under 1 %} 520 2040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 2000 0 0 {name=M1d W=2 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 900 2000 0 0 {name=l111 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 940 2000 0 0 {name=l112 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 1970 0 0 {name=l113 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 2030 0 0 {name=l114 sig_type=std_logic lab=VO}
-T {small gate keeps the mirror pole above 1 MHz at low i_gain} 980 2040 0 0 0.15 0.15 {}
+T {20 um2 of gate keeps the mirror pole near 1 MHz at low i_gain} 980 2040 0 0 0.15 0.15 {}
 T {gm2 wired as a resistor, resistor degenerated} 0 2200 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2320 0 0 {name=M2t1 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2320 0 0 {name=M2t1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 2320 0 0 {name=l115 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 20 2320 0 0 {name=l116 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 2290 0 0 {name=l117 sig_type=std_logic lab=S2A}
 C {lab_pin.sym} 20 2350 0 0 {name=l118 sig_type=std_logic lab=VSS}
-T {20 nA a side} 60 2360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 2320 0 0 {name=M2t2 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {50 nA unit} 60 2360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 2320 0 0 {name=M2t1b W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 2320 0 0 {name=l119 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 480 2320 0 0 {name=l120 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 480 2290 0 0 {name=l121 sig_type=std_logic lab=S2B}
+C {lab_pin.sym} 480 2290 0 0 {name=l121 sig_type=std_logic lab=S2A}
 C {lab_pin.sym} 480 2350 0 0 {name=l122 sig_type=std_logic lab=VSS}
-T {20 nA a side} 520 2360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 920 2320 0 0 {name=Rs2 L=12000 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 920 2350 0 0 {name=l123 sig_type=std_logic lab=S2A}
-C {lab_pin.sym} 920 2290 0 0 {name=l124 sig_type=std_logic lab=S2B}
-C {lab_pin.sym} 900 2320 0 0 {name=l125 sig_type=std_logic lab=VSS}
-T {12 Mohm sets gm2 near 60 nS, linear over +-200 mV} 980 2360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 2320 0 0 {name=M2a W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1360 2320 0 0 {name=l126 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1400 2320 0 0 {name=l127 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1400 2290 0 0 {name=l128 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 1400 2350 0 0 {name=l129 sig_type=std_logic lab=S2A}
-T {reference side} 1440 2360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 2320 0 0 {name=M2b W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 2320 0 0 {name=l130 sig_type=std_logic lab=VO}
-C {lab_pin.sym} 1860 2320 0 0 {name=l131 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1860 2290 0 0 {name=l132 sig_type=std_logic lab=VO}
-C {lab_pin.sym} 1860 2350 0 0 {name=l133 sig_type=std_logic lab=S2B}
-T {inverting input tied to the output} 1900 2360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 2320 0 0 {name=M2c W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2280 2320 0 0 {name=l134 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 2320 2320 0 0 {name=l135 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2320 2290 0 0 {name=l136 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2320 2350 0 0 {name=l137 sig_type=std_logic lab=D2}
-T {mirror diode} 2360 2360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2640 0 0 {name=M2d W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 2640 0 0 {name=l138 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 20 2640 0 0 {name=l139 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 2610 0 0 {name=l140 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 2670 0 0 {name=l141 sig_type=std_logic lab=VO}
-T {mirror output} 60 2680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 2640 0 0 {name=Co model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 460 2610 0 0 {name=l142 sig_type=std_logic lab=VO}
-C {lab_pin.sym} 460 2670 0 0 {name=l143 sig_type=std_logic lab=VSS}
-T {0.1 pF puts the output pole near 190 kHz} 520 2680 0 0 0.15 0.15 {}
+T {second unit, 100 nA a side absorbs the offset current of gm1 under mismatch} 520 2360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 2320 0 0 {name=M2t2 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 2320 0 0 {name=l123 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 940 2320 0 0 {name=l124 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 2290 0 0 {name=l125 sig_type=std_logic lab=S2B}
+C {lab_pin.sym} 940 2350 0 0 {name=l126 sig_type=std_logic lab=VSS}
+T {50 nA unit} 980 2360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 2320 0 0 {name=M2t2b W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1360 2320 0 0 {name=l127 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1400 2320 0 0 {name=l128 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 2290 0 0 {name=l129 sig_type=std_logic lab=S2B}
+C {lab_pin.sym} 1400 2350 0 0 {name=l130 sig_type=std_logic lab=VSS}
+T {second unit} 1440 2360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1840 2320 0 0 {name=Rs2 L=14000 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1840 2350 0 0 {name=l131 sig_type=std_logic lab=S2A}
+C {lab_pin.sym} 1840 2290 0 0 {name=l132 sig_type=std_logic lab=S2B}
+C {lab_pin.sym} 1820 2320 0 0 {name=l133 sig_type=std_logic lab=VSS}
+T {14 Mohm of degeneration sets gm2, and with it the maximum gain} 1900 2360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 2320 0 0 {name=M2a W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2280 2320 0 0 {name=l134 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 2320 2320 0 0 {name=l135 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 2290 0 0 {name=l136 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 2320 2350 0 0 {name=l137 sig_type=std_logic lab=S2A}
+T {reference side} 2360 2360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2640 0 0 {name=M2b W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 2640 0 0 {name=l138 sig_type=std_logic lab=VO}
+C {lab_pin.sym} 20 2640 0 0 {name=l139 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 2610 0 0 {name=l140 sig_type=std_logic lab=VO}
+C {lab_pin.sym} 20 2670 0 0 {name=l141 sig_type=std_logic lab=S2B}
+T {inverting input tied to the output} 60 2680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 2640 0 0 {name=M2c W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 2640 0 0 {name=l142 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 480 2640 0 0 {name=l143 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 2610 0 0 {name=l144 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 2670 0 0 {name=l145 sig_type=std_logic lab=D2}
+T {mirror diode} 520 2680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 2640 0 0 {name=M2d W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 900 2640 0 0 {name=l146 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 940 2640 0 0 {name=l147 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 940 2610 0 0 {name=l148 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 940 2670 0 0 {name=l149 sig_type=std_logic lab=VO}
+T {mirror output} 980 2680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 2640 0 0 {name=Co model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1380 2610 0 0 {name=l150 sig_type=std_logic lab=VO}
+C {lab_pin.sym} 1380 2670 0 0 {name=l151 sig_type=std_logic lab=VSS}
+T {0.1 pF puts the output pole near 190 kHz} 1440 2680 0 0 0.15 0.15 {}
 T {offset removal: series cap and a gm-C resistor to the reference} 0 2840 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2960 0 0 {name=Chp model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2930 0 0 {name=l144 sig_type=std_logic lab=VO}
-C {lab_pin.sym} 0 2990 0 0 {name=l145 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 0 2930 0 0 {name=l152 sig_type=std_logic lab=VO}
+C {lab_pin.sym} 0 2990 0 0 {name=l153 sig_type=std_logic lab=OUTP}
 T {0.5 pF, with 70 nS gives tau 7 us at every gain} 60 3000 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 2960 0 0 {name=Mhb1 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 2960 0 0 {name=l146 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 480 2960 0 0 {name=l147 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 2930 0 0 {name=l148 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 2990 0 0 {name=l149 sig_type=std_logic lab=NH}
+C {lab_pin.sym} 440 2960 0 0 {name=l154 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 480 2960 0 0 {name=l155 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 2930 0 0 {name=l156 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 2990 0 0 {name=l157 sig_type=std_logic lab=NH}
 T {5 nA} 520 3000 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 2960 0 0 {name=Mhb2 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 2960 0 0 {name=l150 sig_type=std_logic lab=NH}
-C {lab_pin.sym} 940 2960 0 0 {name=l151 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 940 2930 0 0 {name=l152 sig_type=std_logic lab=NH}
-C {lab_pin.sym} 940 2990 0 0 {name=l153 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 2960 0 0 {name=l158 sig_type=std_logic lab=NH}
+C {lab_pin.sym} 940 2960 0 0 {name=l159 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 2930 0 0 {name=l160 sig_type=std_logic lab=NH}
+C {lab_pin.sym} 940 2990 0 0 {name=l161 sig_type=std_logic lab=VSS}
 T {5 nA diode} 980 3000 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 2960 0 0 {name=Mht W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1360 2960 0 0 {name=l154 sig_type=std_logic lab=NH}
-C {lab_pin.sym} 1400 2960 0 0 {name=l155 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1400 2930 0 0 {name=l156 sig_type=std_logic lab=SH}
-C {lab_pin.sym} 1400 2990 0 0 {name=l157 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1360 2960 0 0 {name=l162 sig_type=std_logic lab=NH}
+C {lab_pin.sym} 1400 2960 0 0 {name=l163 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 2930 0 0 {name=l164 sig_type=std_logic lab=SH}
+C {lab_pin.sym} 1400 2990 0 0 {name=l165 sig_type=std_logic lab=VSS}
 T {5 nA tail gives 70 nS} 1440 3000 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1840 2960 0 0 {name=Mha W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 2960 0 0 {name=l158 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1860 2960 0 0 {name=l159 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1860 2930 0 0 {name=l160 sig_type=std_logic lab=DH}
-C {lab_pin.sym} 1860 2990 0 0 {name=l161 sig_type=std_logic lab=SH}
+C {lab_pin.sym} 1820 2960 0 0 {name=l166 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 1860 2960 0 0 {name=l167 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1860 2930 0 0 {name=l168 sig_type=std_logic lab=DH}
+C {lab_pin.sym} 1860 2990 0 0 {name=l169 sig_type=std_logic lab=SH}
 T {long to keep DIBL offset below 2 mV} 1900 3000 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 2960 0 0 {name=Mhb W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2280 2960 0 0 {name=l162 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 2320 2960 0 0 {name=l163 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2320 2930 0 0 {name=l164 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 2320 2990 0 0 {name=l165 sig_type=std_logic lab=SH}
+C {lab_pin.sym} 2280 2960 0 0 {name=l170 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 2320 2960 0 0 {name=l171 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 2930 0 0 {name=l172 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 2320 2990 0 0 {name=l173 sig_type=std_logic lab=SH}
 T {follower side} 2360 3000 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3280 0 0 {name=Mhc W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 3280 0 0 {name=l166 sig_type=std_logic lab=DH}
-C {lab_pin.sym} 20 3280 0 0 {name=l167 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 3250 0 0 {name=l168 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 3310 0 0 {name=l169 sig_type=std_logic lab=DH}
+C {lab_pin.sym} -20 3280 0 0 {name=l174 sig_type=std_logic lab=DH}
+C {lab_pin.sym} 20 3280 0 0 {name=l175 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 3250 0 0 {name=l176 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 3310 0 0 {name=l177 sig_type=std_logic lab=DH}
 T {mirror diode} 60 3320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 3280 0 0 {name=Mhd W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 3280 0 0 {name=l170 sig_type=std_logic lab=DH}
-C {lab_pin.sym} 480 3280 0 0 {name=l171 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 3250 0 0 {name=l172 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 3310 0 0 {name=l173 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 440 3280 0 0 {name=l178 sig_type=std_logic lab=DH}
+C {lab_pin.sym} 480 3280 0 0 {name=l179 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 3250 0 0 {name=l180 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 3310 0 0 {name=l181 sig_type=std_logic lab=OUTP}
 T {mirror output} 520 3320 0 0 0.15 0.15 {}
 T {power-down of the outputs} 0 3480 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3600 0 0 {name=Mpd3 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 3600 0 0 {name=l174 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 20 3600 0 0 {name=l175 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 3570 0 0 {name=l176 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 3630 0 0 {name=l177 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} -20 3600 0 0 {name=l182 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 20 3600 0 0 {name=l183 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 3570 0 0 {name=l184 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 3630 0 0 {name=l185 sig_type=std_logic lab=OUTN}
 T {reference to VDD while off} 60 3640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 3600 0 0 {name=Mpd5 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 3600 0 0 {name=l178 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 480 3600 0 0 {name=l179 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 3570 0 0 {name=l180 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 480 3630 0 0 {name=l181 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 440 3600 0 0 {name=l186 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 480 3600 0 0 {name=l187 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 3570 0 0 {name=l188 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 480 3630 0 0 {name=l189 sig_type=std_logic lab=OUTP}
 T {output shorted to the reference while off} 520 3640 0 0 0.15 0.15 {}
 T {estimated wire loads, removed once the block is drawn} 0 3800 0 0 0.35 0.35 {}
 C {capa.sym} 0 3920 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 0 3890 0 0 {name=l182 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 0 3950 0 0 {name=l183 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 3890 0 0 {name=l190 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 0 3950 0 0 {name=l191 sig_type=std_logic lab=VSS}
 C {capa.sym} 200 3920 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 200 3890 0 0 {name=l184 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 200 3950 0 0 {name=l185 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 200 3890 0 0 {name=l192 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 200 3950 0 0 {name=l193 sig_type=std_logic lab=VSS}
 C {capa.sym} 400 3920 0 0 {name=Cw3 m=1 value=5f}
-C {lab_pin.sym} 400 3890 0 0 {name=l186 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 400 3950 0 0 {name=l187 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 3890 0 0 {name=l194 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 400 3950 0 0 {name=l195 sig_type=std_logic lab=VSS}
 C {capa.sym} 600 3920 0 0 {name=Cw4 m=1 value=5f}
-C {lab_pin.sym} 600 3890 0 0 {name=l188 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 600 3950 0 0 {name=l189 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 600 3890 0 0 {name=l196 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 600 3950 0 0 {name=l197 sig_type=std_logic lab=VSS}
 C {capa.sym} 800 3920 0 0 {name=Cw5 m=1 value=5f}
-C {lab_pin.sym} 800 3890 0 0 {name=l190 sig_type=std_logic lab=IGAIN}
-C {lab_pin.sym} 800 3950 0 0 {name=l191 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 3890 0 0 {name=l198 sig_type=std_logic lab=IGAIN}
+C {lab_pin.sym} 800 3950 0 0 {name=l199 sig_type=std_logic lab=VSS}
 C {capa.sym} 1000 3920 0 0 {name=Cw6 m=1 value=5f}
-C {lab_pin.sym} 1000 3890 0 0 {name=l192 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 1000 3950 0 0 {name=l193 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1000 3890 0 0 {name=l200 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 1000 3950 0 0 {name=l201 sig_type=std_logic lab=VSS}
 C {capa.sym} 1200 3920 0 0 {name=Cw7 m=1 value=5f}
-C {lab_pin.sym} 1200 3890 0 0 {name=l194 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1200 3950 0 0 {name=l195 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1200 3890 0 0 {name=l202 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1200 3950 0 0 {name=l203 sig_type=std_logic lab=VSS}
