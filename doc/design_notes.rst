@@ -79,7 +79,7 @@ Loop dynamics
 -------------
 
 Attack spread and ring
-   The attack bench at tt gave the 1 to 2 mV step a 63 % time of 10.0 us and the 20 to 40 mV step 7.6 us, a spread of 32.8 %, with 1.8 dB of ring on the high step. The detector's attack is slew-limited in the log domain, so its speed depends on how far the crest is above the hold, and the high step reaches the VGA output compressed (3.9 dB). Halving the attack current cut the ring to 0.1 dB but widened the spread to 43.5 %. Lowering alpha from 11 to 9 gave 39.2 % and 0.84 dB. The halved attack current is kept, because it meets the ring row. The spread row is listed as unmet.
+   The attack bench at tt gave the 1 to 2 mV step a 63 % time of 10.0 us and the 20 to 40 mV step 7.6 us, a spread of 32.8 %, with 1.8 dB of ring on the high step. The detector's attack is slew-limited in the log domain, so its speed depends on how far the crest is above the hold, and the high step reaches the VGA output compressed (3.9 dB). Halving the attack current cut the ring to 0.1 dB but widened the spread to 43.5 %. Lowering alpha from 11 to 9 gave 39.2 % and 0.84 dB. The halved attack current is kept, because it meets the ring row. With the VGA resized for mismatch the sign-off run gave 44.1 % at tt, 47.6 % at ss_hot, 149 % at ff_hot and 22.4 % at ss_cold, so the spread row is listed as unmet.
 
 Correlator
 ----------

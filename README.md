@@ -15,9 +15,25 @@ The gain loop follows i_gain = min(I_MAX, I_E (i_env / I_E)^-alpha) with alpha =
 
 ## Results
 
-Figures from the schematic (no layout yet) at the typical corner unless a corner is named. Each comes from the sign-off run named beside it (`signoff run signoff/argil.toml`, whose report is build/signoff/argil/report.json).
+All figures below come from one run: `.ci/run` on a clean clone of commit f3e10d0, which ran `signoff run signoff/argil.toml` (schematic netlists, no layout yet). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 70 C) and ff_hot (ff, 1.98 V, 70 C).
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ss_hot | ff_hot | met |
+|---|---|---|---|---|---|---|
+| active current, amp 0 / 1 mV / 50 mV | at most 8 uA at tt | 5.21 / 5.11 / 3.46 uA | | | | yes |
+| power-down current | at most 50 nA at tt (200 nA at ff_hot, stretch) | 1.25 nA | | | 41.8 nA | yes |
+| enable to settled slicer output, 1 mV | at most 200 us | 37.2 us | 57.8 us | 52.6 us | 41.4 us | yes |
+| output envelope change, 1 to 50 mV | at most 6 dB | 3.30 dB | 10.86 dB | 3.88 dB | 4.25 dB | no, ss_cold |
+| attack spread, 1 to 2 mV against 20 to 40 mV | at most 30 % | 44.1 % | 22.4 % | 47.6 % | 149 % | no |
+| loop ring | at most 1 dB | 0.09 dB | 0.81 dB | 0.01 dB | 0.00 dB | yes |
+| input noise, 50 to 200 kHz (estimate from .noise) | at most 80 uV at ss_hot | | | 58.6 uV | | yes |
+| bit errors of the wake frame, 1 mV | 0 | 0 | 0 | 0 | 0 | yes |
+| wake detected, 1 and 50 mV, cold enable | detected | yes | yes | yes | yes | yes |
+| wake detected, 2.5, 5, 10 and 20 mV (review case) | detected | yes | yes | yes | yes | yes |
+| wake detected, 0.5 mV (stretch) | detected | yes | yes | yes | yes | yes |
+| bias start-up | at most 50 us | 18.8 us | 20.4 us | 20.9 us | 18.0 us | yes |
+| mismatch rows (8 fixed seeds at tt) | as above | | | | | no |
+
+The mismatch rows fail because carrier-off offsets in the rectifier and the slicer hold SLICE high or low in most samples. The stability bench, the envelope model, the correlator's sign-off benches and flow, the layouts and the planted faults are not built yet. `doc/wake_1mv.png` (SLICE and IRQ over the frame at 1 mV, tt) and `doc/envelope.png` (VGA output envelope against input level, tt) are drawn by `make plots` from the runs of that same sign-off.
 
 Rows not yet met, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
