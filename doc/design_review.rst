@@ -53,8 +53,8 @@ Each finding of the plan reviews, with the case that fails, its severity, what w
      - Slicer duty distortion overlaps the correlator's pulse classes when windows are taken on pulse widths.
      - serious
      - Release tau about 10 ms, threshold scaled to the on-level, hysteresis about 10 %, and the correlator classifies same-direction intervals, splitting three-chip intervals by the previous run.
-     - bench wake (shortest and longest count of each class); Icarus bench with on-pulses 45 us longer and shorter
-     - yes, tt; Icarus bench in the test command
+     - bench wake (shortest and longest count of each class); Icarus bench with on-pulses 45 us longer and shorter (bench logic)
+     - yes, all corners; Icarus bench in the test command and in sign-off
    * - DR-8
      - The coupling corner and its time constant contradict each other, and the coupling transient starts only after the bias.
      - minor

@@ -15,7 +15,7 @@ The gain loop follows i_gain = min(I_MAX, I_E (i_env / I_E)^-alpha) with alpha =
 
 ## Results
 
-All figures below come from one run: `.ci/run` on a clean clone of commit f3e10d0, which ran `signoff run signoff/argil.toml` (schematic netlists, no layout yet). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 70 C) and ff_hot (ff, 1.98 V, 70 C).
+All figures below come from one run: `.ci/run` on a clean clone of the commit that carries this README, which ran `signoff run signoff/argil.toml` (schematic netlists, no layout yet). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 70 C) and ff_hot (ff, 1.98 V, 70 C).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | met |
 |---|---|---|---|---|---|---|
@@ -31,9 +31,10 @@ All figures below come from one run: `.ci/run` on a clean clone of commit f3e10d
 | wake detected, 2.5, 5, 10 and 20 mV (review case) | detected | yes | yes | yes | yes | yes |
 | wake detected, 0.5 mV (stretch) | detected | yes | yes | yes | yes | yes |
 | bias start-up | at most 50 us | 18.8 us | 20.4 us | 20.9 us | 18.0 us | yes |
+| correlator bench failures and unknown outputs after reset (Icarus) | 0 and 0 | 0 and 0 | | | | yes |
 | mismatch rows (8 fixed seeds at tt) | as above | | | | | no |
 
-The mismatch rows fail because carrier-off offsets in the rectifier and the slicer hold SLICE high or low in most samples. The stability bench, the envelope model, the correlator's sign-off benches and flow, the layouts and the planted faults are not built yet. `doc/wake_1mv.png` (SLICE and IRQ over the frame at 1 mV, tt) and `doc/envelope.png` (VGA output envelope against input level, tt) are drawn by `make plots` from the runs of that same sign-off.
+The mismatch rows fail because carrier-off offsets in the rectifier and the slicer hold SLICE high or low in most samples. The stability bench, the envelope model, the correlator's OpenROAD flow, the layouts and the planted faults are not built yet. `doc/wake_1mv.png` (SLICE and IRQ over the frame at 1 mV, tt) and `doc/envelope.png` (VGA output envelope against input level, tt) are drawn by `make plots` from the runs of that same sign-off.
 
 Rows not yet met, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
