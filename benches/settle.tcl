@@ -5,21 +5,11 @@ package require meas 1.0
 set dir $env(SIGNOFF_DIR)
 set cases [file join [file dirname [info script]] .. tests cases]
 
-proc chips {path} {
-    set f [open $path]
-    set sent {}
-    foreach line [split [string trim [read $f]] \n] {
-        lappend sent [list [lindex $line 0] [lindex $line 1]]
-    }
-    close $f
-    return $sent
-}
-
 set worst 0.0
 foreach run {alternating long_first} {
     set table [meas::read_table [file join $dir settle_$run.dat]]
     set t [meas::column $table time]
-    set sent [chips [file join $cases settle_$run.chips]]
+    set sent [meas::read_chips [file join $cases settle_$run.chips]]
     set edges [meas::edges $t [meas::column $table v(slice)] 0.9]
     set settle [meas::settle_time $edges $sent 0.0 -tol 25e-6 -t_late 1e-3]
     puts [format "t_%s_us = %.1f" $run [expr {$settle * 1e6}]]
@@ -49,6 +39,9 @@ foreach run {alternating long_first} {
         set top -1e9
         foreach time $t value $vi {
             if {$time >= $start && $time <= $stop && $value > $top} { set top $value }
+        }
+        if {$top == -1e9} {
+            error "settle: no samples of the detector input in chip $k"
         }
         set held [meas::mean $t $vc [expr {$stop - 5e-6}] $stop]
         puts [format "held_minus_crest_chip%d_mv = %.2f" $k [expr {($held - $top) * 1e3}]]

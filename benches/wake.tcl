@@ -9,12 +9,7 @@ set t [meas::column $table time]
 set slice [meas::column $table v(slice)]
 set irq [meas::column $table v(irq)]
 
-set sent {}
-set f [open [file join $root tests cases wake_frame.chips]]
-foreach line [split [string trim [read $f]] \n] {
-    lappend sent [list [lindex $line 0] [lindex $line 1]]
-}
-close $f
+set sent [meas::read_chips [file join $root tests cases wake_frame.chips]]
 
 set chip 125e-6
 set clock [expr {1.0 / 32768}]
@@ -27,20 +22,20 @@ set latency [meas::latency $edges $sent -t_late 1e-3]
 set rise [dict get $latency rise]
 set fall [dict get $latency fall]
 
-# bits of the pattern and trailer, then of the whole frame
-set data [meas::chip_errors $edges $sent $rise $fall $pattern_start]
+# bits of the whole frame, preamble included, and of the pattern and trailer alone
 set frame [meas::chip_errors $edges $sent $rise $fall $frame_start]
+set data [meas::chip_errors $edges $sent $rise $fall $pattern_start]
 
 set irq_rises [meas::rises $t $irq 0.9]
 set early [llength [lmap r $irq_rises {expr {$r < $pattern_end ? $r : [continue]}}]]
 set late_limit [expr {$pattern_end + 4 * $chip}]
 set detected [expr {[llength $irq_rises] == 1 && $early == 0
                     && [lindex $irq_rises 0] <= $late_limit
-                    && [dict get $data bit_errors] == 0}]
+                    && [dict get $frame bit_errors] == 0}]
 
 puts "detected = $detected"
-puts "bit_errors = [dict get $data bit_errors]"
-puts "frame_bit_errors = [dict get $frame bit_errors]"
+puts "bit_errors = [dict get $frame bit_errors]"
+puts "pattern_bit_errors = [dict get $data bit_errors]"
 puts "irq_count = [llength $irq_rises]"
 if {[llength $irq_rises]} {
     puts [format "irq_after_pattern_us = %.1f" [expr {([lindex $irq_rises 0] - $pattern_end) * 1e6}]]

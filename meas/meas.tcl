@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide meas 1.0
 
 namespace eval meas {
-    namespace export read_table column envelope mean smooth gain63 edges rises \
+    namespace export read_table read_chips column envelope mean smooth gain63 edges rises \
         latency settle_time chip_errors pulse_classes integrate_noise \
         integrate_noise_columns db worst_ratio_db
 
@@ -259,6 +259,45 @@ proc meas::read_table {path} {
         incr index
     }
     return $table
+}
+
+# sent chips as written by benches/frame.tcl: one "start level" pair a line
+proc meas::read_chips {path} {
+    set caller meas::read_chips
+    if {![file isfile $path]} {
+        error "$caller: no such file: $path"
+    }
+    set channel [open $path r]
+    try {
+        set text [read $channel]
+    } finally {
+        close $channel
+    }
+    set chips {}
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        if {[llength $fields] != 2} {
+            error "$caller: $path line $lineNumber: expected a start time and a level, found [llength $fields] fields"
+        }
+        lassign $fields start level
+        set start [number $caller "$path line $lineNumber start" $start]
+        if {$level ni {0 1}} {
+            error "$caller: $path line $lineNumber: level is not 0 or 1: [show $level]"
+        }
+        if {[llength $chips] && $start <= [lindex $chips end 0]} {
+            error "$caller: $path line $lineNumber: start $start does not follow [lindex $chips end 0]"
+        }
+        lappend chips [list $start $level]
+    }
+    if {![llength $chips]} {
+        error "$caller: $path holds no chips"
+    }
+    return $chips
 }
 
 proc meas::column {table name} {

@@ -26,10 +26,10 @@ All figures below come from one run: `.ci/run` on a clean clone of the commit th
 | attack spread, 1 to 2 mV against 20 to 40 mV | at most 30 % | 44.1 % | 22.4 % | 47.6 % | 149 % | no |
 | loop ring | at most 1 dB | 0.09 dB | 0.81 dB | 0.01 dB | 0.00 dB | yes |
 | input noise, 50 to 200 kHz (estimate from .noise) | at most 80 uV at ss_hot | | | 58.6 uV | | yes |
-| bit errors of the wake frame, 1 mV | 0 | 0 | 0 | 0 | 0 | yes |
+| bit errors of the wake frame, preamble included, 1 mV | 0 | 0 | 0 | 0 | 0 | yes |
 | wake detected, 1 and 50 mV, cold enable | detected | yes | yes | yes | yes | yes |
 | wake detected, 2.5, 5, 10 and 20 mV (review case) | detected | yes | yes | yes | yes | yes |
-| wake detected, 0.5 mV (stretch) | detected | yes | yes | yes | yes | yes |
+| wake detected, 0.5 mV (stretch) | detected | yes | no, 4 bit errors in the preamble | yes | no, 1 bit error in the preamble | no |
 | bias start-up | at most 50 us | 18.8 us | 20.4 us | 20.9 us | 18.0 us | yes |
 | correlator bench failures and unknown outputs after reset (Icarus) | 0 and 0 | 0 and 0 | | | | yes |
 | mismatch rows (8 fixed seeds at tt) | as above | | | | | no |
