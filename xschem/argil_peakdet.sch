@@ -12,6 +12,7 @@ C {iopin.sym} -400 160 0 0 {name=p5 lab=ITH}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=IB}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=CLAMP}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=ENB}
+C {opin.sym} -400 320 0 0 {name=p9 lab=PRE}
 T {local enable} 0 -40 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=Mi1 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 80 0 0 {name=l1 sig_type=std_logic lab=ENB}
@@ -165,7 +166,7 @@ C {lab_pin.sym} 1400 1650 0 0 {name=l97 sig_type=std_logic lab=SC}
 C {lab_pin.sym} 1400 1710 0 0 {name=l98 sig_type=std_logic lab=S}
 T {and only below the knee reference} 1440 1720 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1840 1680 0 0 {name=Mrs W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1680 0 0 {name=l99 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1820 1680 0 0 {name=l99 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 1860 1680 0 0 {name=l100 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1860 1650 0 0 {name=l101 sig_type=std_logic lab=S}
 C {lab_pin.sym} 1860 1710 0 0 {name=l102 sig_type=std_logic lab=S2}
@@ -239,23 +240,23 @@ T {timer cleared while off} 980 2680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 2640 0 0 {name=Mt3 W=0.42 L=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1360 2640 0 0 {name=l145 sig_type=std_logic lab=TM}
 C {lab_pin.sym} 1400 2640 0 0 {name=l146 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1400 2610 0 0 {name=l147 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1400 2610 0 0 {name=l147 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 1400 2670 0 0 {name=l148 sig_type=std_logic lab=VSS}
 T {long, limits the through current of the slow edge} 1440 2680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1840 2640 0 0 {name=Mt4 W=0.42 L=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 2640 0 0 {name=l149 sig_type=std_logic lab=TM}
 C {lab_pin.sym} 1860 2640 0 0 {name=l150 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1860 2610 0 0 {name=l151 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1860 2670 0 0 {name=l152 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1860 2670 0 0 {name=l152 sig_type=std_logic lab=PRE}
 T {long, limits the through current of the slow edge} 1900 2680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 2640 0 0 {name=Mt5 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2280 2640 0 0 {name=l153 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 2280 2640 0 0 {name=l153 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 2320 2640 0 0 {name=l154 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 2610 0 0 {name=l155 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 2320 2670 0 0 {name=l156 sig_type=std_logic lab=VSS}
 T {inverter} 2360 2680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2960 0 0 {name=Mt6 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 2960 0 0 {name=l157 sig_type=std_logic lab=RST}
+C {lab_pin.sym} -20 2960 0 0 {name=l157 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 20 2960 0 0 {name=l158 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 2930 0 0 {name=l159 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 2990 0 0 {name=l160 sig_type=std_logic lab=RSTB}
@@ -279,7 +280,7 @@ C {lab_pin.sym} 1400 2930 0 0 {name=l171 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1400 2990 0 0 {name=l172 sig_type=std_logic lab=VP}
 T {follower makes the preset stiff enough to charge 10 pF in a few us} 1440 3000 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1840 2960 0 0 {name=Mp5 W=0.42 L=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 2960 0 0 {name=l173 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1820 2960 0 0 {name=l173 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 1860 2960 0 0 {name=l174 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1860 2930 0 0 {name=l175 sig_type=std_logic lab=VP}
 C {lab_pin.sym} 1860 2990 0 0 {name=l176 sig_type=std_logic lab=VSS}
@@ -291,7 +292,7 @@ C {lab_pin.sym} 2320 2930 0 0 {name=l179 sig_type=std_logic lab=GF}
 C {lab_pin.sym} 2320 2990 0 0 {name=l180 sig_type=std_logic lab=VSS}
 T {power-down} 2360 3000 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3280 0 0 {name=Mp3 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 3280 0 0 {name=l181 sig_type=std_logic lab=RST}
+C {lab_pin.sym} -20 3280 0 0 {name=l181 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 20 3280 0 0 {name=l182 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 3250 0 0 {name=l183 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 20 3310 0 0 {name=l184 sig_type=std_logic lab=VP}

@@ -12,6 +12,7 @@ C {iopin.sym} -400 160 0 0 {name=p5 lab=IPK}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=ISL}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=IB}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=ENB}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=PRE}
 T {local enable} 0 -40 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=Mi1 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 80 0 0 {name=l1 sig_type=std_logic lab=ENB}
