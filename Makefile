@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-CASES := tests/cases/wake_frame.inc tests/cases/settle_alternating.inc tests/cases/settle_long_first.inc
+CASES := tests/cases/wake_frame.inc tests/cases/settle_alternating.inc tests/cases/settle_long_first.inc tests/cases/listen_noise.inc
 
 include rtl/logic.mk
 

@@ -35,6 +35,8 @@ let chain = db(v(xdut.vop) - v(xdut.von))
 let vga = db((v(xdut.vop) - v(xdut.von)) / (v(xdut.pp) - v(xdut.pn)))
 meas ac gain_db find chain at=100k
 meas ac vga_gain_db find vga at=100k
+let preamp_in = mag((v(xdut.vop) - v(xdut.von)) / (v(inp) - v(inn)))
+wrdata carrier_gain.dat preamp_in
 
 * densities, with every generator kept
 noise v(xdut.vop, xdut.von) vin dec 40 10k 1meg 1

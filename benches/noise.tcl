@@ -29,6 +29,12 @@ foreach f $freqs d $inoise {
     }
 }
 
+# the same output noise referred to the preamp input through the carrier gain
+set carrier [meas::read_table [file join $dir carrier_gain.dat]]
+set carrier_gain [meas::value_at [meas::column $carrier frequency] [meas::column $carrier preamp_in] 100e3]
+set output [meas::integrate_noise $freqs $onoise $f0 $f1]
+puts [format "in_preamp_uv = %.2f" [expr {$output / $carrier_gain * 1e6}]]
+
 # wrdata repeats the frequency scale when it writes a whole plot, so the copy renames it
 proc read_generators {path} {
     set channel [open $path]
