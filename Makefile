@@ -2,15 +2,16 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+SUBCKTS := $(LEAVES:%=build/subckt/%.spice)
 CASES := tests/cases/wake_frame.inc tests/cases/settle_alternating.inc tests/cases/settle_long_first.inc
 
 include rtl/logic.mk
 
-.PHONY: all netlist cases test demo check plots clean
+.PHONY: all netlist cases layout test demo check plots clean
 
-all: netlist logic cases
+all: netlist logic cases layout
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(SUBCKTS)
 
 # xschem exits 1 with no netlist where HOME has no .xschem, so make one first
 build/xschem/%.spice: xschem/%.sch
@@ -18,10 +19,22 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@
 
+# the same netlists as subcircuits, for block benches that include a neighbour's schematic
+build/subckt/%.spice: build/xschem/%.spice
+	@mkdir -p build/subckt
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $< > $@
+
 cases: $(CASES)
 
 $(CASES): benches/frame.tcl
 	tclsh benches/frame.tcl tests/cases
+
+layout: build/layout/argil_vga.gds
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout/$*.log
+	@test -s $@
 
 test: build/logic/argil_corr_tb.vvp
 	tclsh tests/all.tcl

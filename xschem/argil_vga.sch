@@ -123,11 +123,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 460 1360 0 0 {name=Cc2 model=cap_mim_m3_1 W=22
 C {lab_pin.sym} 460 1330 0 0 {name=l67 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 460 1390 0 0 {name=l68 sig_type=std_logic lab=G1N}
 T {matched to XCc1} 520 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 1360 0 0 {name=Cg1 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 1360 0 0 {name=Cg1 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {lab_pin.sym} 920 1330 0 0 {name=l69 sig_type=std_logic lab=G1P}
 C {lab_pin.sym} 920 1390 0 0 {name=l70 sig_type=std_logic lab=VSS}
-T {2.9 pF shunt of the attenuator} 980 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1360 0 0 {name=Cg2 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+T {two 27 x 27 units a side (3 pF) make the 1:4 divider with Cc, so the pair sees a quarter of the preamp swing} 980 1400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1360 0 0 {name=Cg2 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1380 1330 0 0 {name=l71 sig_type=std_logic lab=G1N}
 C {lab_pin.sym} 1380 1390 0 0 {name=l72 sig_type=std_logic lab=VSS}
 T {matched to XCg1} 1440 1400 0 0 0.15 0.15 {}
@@ -142,46 +142,46 @@ C {lab_pin.sym} 2300 1330 0 0 {name=l77 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 2280 1360 0 0 {name=l78 sig_type=std_logic lab=VSS}
 T {matched to XRb1} 2360 1400 0 0 0.15 0.15 {}
 T {gm1, tail set by the controller} 0 1560 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1680 0 0 {name=Mg W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1680 0 0 {name=Mg W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1680 0 0 {name=l79 sig_type=std_logic lab=IGAIN}
 C {lab_pin.sym} 20 1680 0 0 {name=l80 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1650 0 0 {name=l81 sig_type=std_logic lab=IGAIN}
-C {lab_pin.sym} 20 1710 0 0 {name=l82 sig_type=std_logic lab=VSS}
-T {takes i_gain, 8 nA to 1 uA} 60 1720 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 1710 0 0 {name=l82 sig_type=std_logic lab=SG}
+T {takes i_gain, 20 nA to 1 uA} 60 1720 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 1680 0 0 {name=Mpd4 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 1680 0 0 {name=l83 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 480 1680 0 0 {name=l84 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 1650 0 0 {name=l85 sig_type=std_logic lab=IGAIN}
 C {lab_pin.sym} 480 1710 0 0 {name=l86 sig_type=std_logic lab=VSS}
 T {power-down} 520 1720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 1680 0 0 {name=Mt W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 920 1680 0 0 {name=Mt W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 1680 0 0 {name=l87 sig_type=std_logic lab=IGAIN}
 C {lab_pin.sym} 940 1680 0 0 {name=l88 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 1650 0 0 {name=l89 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 940 1710 0 0 {name=l90 sig_type=std_logic lab=VSS}
 T {1:1 tail} 980 1720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 1680 0 0 {name=M1a W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 1680 0 0 {name=M1a W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1360 1680 0 0 {name=l91 sig_type=std_logic lab=G1N}
 C {lab_pin.sym} 1400 1680 0 0 {name=l92 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1400 1650 0 0 {name=l93 sig_type=std_logic lab=C1A}
 C {lab_pin.sym} 1400 1710 0 0 {name=l94 sig_type=std_logic lab=T1}
-T {160 um2 keeps the offset current near 1 % of the tail, which gm2 can absorb} 1440 1720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 1680 0 0 {name=M1b W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {two W 20 L 2 units a side, interleaved ABBA with M1b; 80 um2 keeps the gate load on the divider small} 1440 1720 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 1680 0 0 {name=M1b W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1680 0 0 {name=l95 sig_type=std_logic lab=G1P}
 C {lab_pin.sym} 1860 1680 0 0 {name=l96 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1860 1650 0 0 {name=l97 sig_type=std_logic lab=C1B}
 C {lab_pin.sym} 1860 1710 0 0 {name=l98 sig_type=std_logic lab=T1}
 T {matched to XM1a} 1900 1720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 1680 0 0 {name=M1e W=20 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 1680 0 0 {name=M1e W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2280 1680 0 0 {name=l99 sig_type=std_logic lab=VK}
 C {lab_pin.sym} 2320 1680 0 0 {name=l100 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 1650 0 0 {name=l101 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2320 1710 0 0 {name=l102 sig_type=std_logic lab=C1A}
 T {cascode, keeps gm1 output conductance well below gm2} 2360 1720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=M1f W=20 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=M1f W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 2000 0 0 {name=l103 sig_type=std_logic lab=VK}
 C {lab_pin.sym} 20 2000 0 0 {name=l104 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 1970 0 0 {name=l105 sig_type=std_logic lab=VO}
+C {lab_pin.sym} 20 1970 0 0 {name=l105 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 20 2030 0 0 {name=l106 sig_type=std_logic lab=C1B}
 T {matched to XM1e} 60 2040 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 2000 0 0 {name=M1c W=2 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -194,7 +194,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 2000 0 0 {name=M1d W=2 L=10 nf=1 mult=1 a
 C {lab_pin.sym} 900 2000 0 0 {name=l111 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 940 2000 0 0 {name=l112 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 1970 0 0 {name=l113 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 940 2030 0 0 {name=l114 sig_type=std_logic lab=VO}
+C {lab_pin.sym} 940 2030 0 0 {name=l114 sig_type=std_logic lab=OUTP}
 T {20 um2 of gate keeps the mirror pole near 1 MHz at low i_gain} 980 2040 0 0 0.15 0.15 {}
 T {gm2 wired as a resistor, resistor degenerated} 0 2200 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2320 0 0 {name=M2t1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -221,23 +221,23 @@ C {lab_pin.sym} 1400 2320 0 0 {name=l128 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1400 2290 0 0 {name=l129 sig_type=std_logic lab=S2B}
 C {lab_pin.sym} 1400 2350 0 0 {name=l130 sig_type=std_logic lab=VSS}
 T {second unit} 1440 2360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1840 2320 0 0 {name=Rs2 L=14000 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1840 2320 0 0 {name=Rs2 L=7750 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1840 2350 0 0 {name=l131 sig_type=std_logic lab=S2A}
 C {lab_pin.sym} 1840 2290 0 0 {name=l132 sig_type=std_logic lab=S2B}
 C {lab_pin.sym} 1820 2320 0 0 {name=l133 sig_type=std_logic lab=VSS}
-T {14 Mohm of degeneration sets gm2, and with it the maximum gain} 1900 2360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 2320 0 0 {name=M2a W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {8.6 Mohm sets gm2 near 130 nS and the output pole near 150 kHz} 1900 2360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 2320 0 0 {name=M2a W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2280 2320 0 0 {name=l134 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2320 2320 0 0 {name=l135 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 2290 0 0 {name=l136 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 2320 2350 0 0 {name=l137 sig_type=std_logic lab=S2A}
 T {reference side} 2360 2360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2640 0 0 {name=M2b W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 2640 0 0 {name=l138 sig_type=std_logic lab=VO}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2640 0 0 {name=M2b W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 2640 0 0 {name=l138 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 20 2640 0 0 {name=l139 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 2610 0 0 {name=l140 sig_type=std_logic lab=VO}
+C {lab_pin.sym} 20 2610 0 0 {name=l140 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 2670 0 0 {name=l141 sig_type=std_logic lab=S2B}
-T {inverting input tied to the output} 60 2680 0 0 0.15 0.15 {}
+T {input side, drain to VDD so the resistor body capacitance stays off the output} 60 2680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 2640 0 0 {name=M2c W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 2640 0 0 {name=l142 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 480 2640 0 0 {name=l143 sig_type=std_logic lab=VDD}
@@ -248,59 +248,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 2640 0 0 {name=M2d W=2 L=4 nf=1 mult=1 ad
 C {lab_pin.sym} 900 2640 0 0 {name=l146 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 940 2640 0 0 {name=l147 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 2610 0 0 {name=l148 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 940 2670 0 0 {name=l149 sig_type=std_logic lab=VO}
+C {lab_pin.sym} 940 2670 0 0 {name=l149 sig_type=std_logic lab=OUTP}
 T {mirror output} 980 2680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 2640 0 0 {name=Co model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1380 2610 0 0 {name=l150 sig_type=std_logic lab=VO}
-C {lab_pin.sym} 1380 2670 0 0 {name=l151 sig_type=std_logic lab=VSS}
-T {0.1 pF puts the output pole near 190 kHz} 1440 2680 0 0 0.15 0.15 {}
-T {offset removal: series cap and a gm-C resistor to the reference} 0 2840 0 0 0.35 0.35 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2960 0 0 {name=Chp model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2930 0 0 {name=l152 sig_type=std_logic lab=VO}
-C {lab_pin.sym} 0 2990 0 0 {name=l153 sig_type=std_logic lab=OUTP}
-T {0.5 pF, with 70 nS gives tau 7 us at every gain} 60 3000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 2960 0 0 {name=Mhb1 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 2960 0 0 {name=l154 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 480 2960 0 0 {name=l155 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 2930 0 0 {name=l156 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 2990 0 0 {name=l157 sig_type=std_logic lab=NH}
-T {5 nA} 520 3000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 2960 0 0 {name=Mhb2 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 2960 0 0 {name=l158 sig_type=std_logic lab=NH}
-C {lab_pin.sym} 940 2960 0 0 {name=l159 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 940 2930 0 0 {name=l160 sig_type=std_logic lab=NH}
-C {lab_pin.sym} 940 2990 0 0 {name=l161 sig_type=std_logic lab=VSS}
-T {5 nA diode} 980 3000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 2960 0 0 {name=Mht W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1360 2960 0 0 {name=l162 sig_type=std_logic lab=NH}
-C {lab_pin.sym} 1400 2960 0 0 {name=l163 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1400 2930 0 0 {name=l164 sig_type=std_logic lab=SH}
-C {lab_pin.sym} 1400 2990 0 0 {name=l165 sig_type=std_logic lab=VSS}
-T {5 nA tail gives 70 nS} 1440 3000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 2960 0 0 {name=Mha W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 2960 0 0 {name=l166 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1860 2960 0 0 {name=l167 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1860 2930 0 0 {name=l168 sig_type=std_logic lab=DH}
-C {lab_pin.sym} 1860 2990 0 0 {name=l169 sig_type=std_logic lab=SH}
-T {long to keep DIBL offset below 2 mV} 1900 3000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 2960 0 0 {name=Mhb W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2280 2960 0 0 {name=l170 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 2320 2960 0 0 {name=l171 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2320 2930 0 0 {name=l172 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 2320 2990 0 0 {name=l173 sig_type=std_logic lab=SH}
-T {follower side} 2360 3000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3280 0 0 {name=Mhc W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 3280 0 0 {name=l174 sig_type=std_logic lab=DH}
-C {lab_pin.sym} 20 3280 0 0 {name=l175 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 3250 0 0 {name=l176 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 3310 0 0 {name=l177 sig_type=std_logic lab=DH}
-T {mirror diode} 60 3320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 3280 0 0 {name=Mhd W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 3280 0 0 {name=l178 sig_type=std_logic lab=DH}
-C {lab_pin.sym} 480 3280 0 0 {name=l179 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 3250 0 0 {name=l180 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 3310 0 0 {name=l181 sig_type=std_logic lab=OUTP}
-T {mirror output} 520 3320 0 0 0.15 0.15 {}
 T {power-down of the outputs} 0 3480 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3600 0 0 {name=Mpd3 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 3600 0 0 {name=l182 sig_type=std_logic lab=EN}
@@ -314,25 +263,65 @@ C {lab_pin.sym} 480 3600 0 0 {name=l187 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 3570 0 0 {name=l188 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 480 3630 0 0 {name=l189 sig_type=std_logic lab=OUTP}
 T {output shorted to the reference while off} 520 3640 0 0 0.15 0.15 {}
-T {estimated wire loads, removed once the block is drawn} 0 3800 0 0 0.35 0.35 {}
-C {capa.sym} 0 3920 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 0 3890 0 0 {name=l190 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 0 3950 0 0 {name=l191 sig_type=std_logic lab=VSS}
-C {capa.sym} 200 3920 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 200 3890 0 0 {name=l192 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 200 3950 0 0 {name=l193 sig_type=std_logic lab=VSS}
-C {capa.sym} 400 3920 0 0 {name=Cw3 m=1 value=5f}
-C {lab_pin.sym} 400 3890 0 0 {name=l194 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 400 3950 0 0 {name=l195 sig_type=std_logic lab=VSS}
-C {capa.sym} 600 3920 0 0 {name=Cw4 m=1 value=5f}
-C {lab_pin.sym} 600 3890 0 0 {name=l196 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 600 3950 0 0 {name=l197 sig_type=std_logic lab=VSS}
-C {capa.sym} 800 3920 0 0 {name=Cw5 m=1 value=5f}
-C {lab_pin.sym} 800 3890 0 0 {name=l198 sig_type=std_logic lab=IGAIN}
-C {lab_pin.sym} 800 3950 0 0 {name=l199 sig_type=std_logic lab=VSS}
-C {capa.sym} 1000 3920 0 0 {name=Cw6 m=1 value=5f}
-C {lab_pin.sym} 1000 3890 0 0 {name=l200 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 1000 3950 0 0 {name=l201 sig_type=std_logic lab=VSS}
-C {capa.sym} 1200 3920 0 0 {name=Cw7 m=1 value=5f}
-C {lab_pin.sym} 1200 3890 0 0 {name=l202 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1200 3950 0 0 {name=l203 sig_type=std_logic lab=VSS}
+T {second units of the pairs, tail degeneration, standing mirror current} 0 4160 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4280 0 0 {name=M1a2 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 4280 0 0 {name=l301 sig_type=std_logic lab=G1N}
+C {lab_pin.sym} 20 4280 0 0 {name=l302 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 4250 0 0 {name=l303 sig_type=std_logic lab=C1A}
+C {lab_pin.sym} 20 4310 0 0 {name=l304 sig_type=std_logic lab=T1}
+T {second unit of M1a} 60 4320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 4280 0 0 {name=M1b2 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 4280 0 0 {name=l305 sig_type=std_logic lab=G1P}
+C {lab_pin.sym} 480 4280 0 0 {name=l306 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 4250 0 0 {name=l307 sig_type=std_logic lab=C1B}
+C {lab_pin.sym} 480 4310 0 0 {name=l308 sig_type=std_logic lab=T1}
+T {second unit of M1b} 520 4320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 4280 0 0 {name=M2a2 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 4280 0 0 {name=l309 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 940 4280 0 0 {name=l310 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 4250 0 0 {name=l311 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 940 4310 0 0 {name=l312 sig_type=std_logic lab=S2A}
+T {second unit of M2a} 980 4320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 4280 0 0 {name=M2b2 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1360 4280 0 0 {name=l313 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 1400 4280 0 0 {name=l314 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 4250 0 0 {name=l315 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 4310 0 0 {name=l316 sig_type=std_logic lab=S2B}
+T {second unit of M2b} 1440 4320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1840 4280 0 0 {name=Rg L=3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1840 4250 0 0 {name=l317 sig_type=std_logic lab=SG}
+C {lab_pin.sym} 1840 4310 0 0 {name=l318 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 4280 0 0 {name=l319 sig_type=std_logic lab=VSS}
+T {3.9 kohm under the diode lifts the tail current by exp(i R / n U_T), which cancels the fall of gm/I toward I_MAX} 1900 4320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4600 0 0 {name=M1s W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 4600 0 0 {name=l320 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 20 4600 0 0 {name=l321 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 4570 0 0 {name=l322 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 20 4630 0 0 {name=l323 sig_type=std_logic lab=VSS}
+T {50 nA standing current keeps the mirror pole above 1 MHz at the lowest i_gain} 60 4640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 4600 0 0 {name=M2s1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 4600 0 0 {name=l324 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 480 4600 0 0 {name=l325 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 4570 0 0 {name=l326 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 480 4630 0 0 {name=l327 sig_type=std_logic lab=VSS}
+T {returns the standing current} 520 4640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 4600 0 0 {name=M2s2 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 4600 0 0 {name=l328 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 940 4600 0 0 {name=l329 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 4570 0 0 {name=l330 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 940 4630 0 0 {name=l331 sig_type=std_logic lab=VSS}
+T {returns the gm2 mirror current} 980 4640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 4600 0 0 {name=M2s3 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1360 4600 0 0 {name=l332 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1400 4600 0 0 {name=l333 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 4570 0 0 {name=l334 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 1400 4630 0 0 {name=l335 sig_type=std_logic lab=VSS}
+T {returns the gm2 mirror current} 1440 4640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 4600 0 0 {name=Cg1b model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1840 4570 0 0 {name=l400 sig_type=std_logic lab=G1P}
+C {lab_pin.sym} 1840 4630 0 0 {name=l401 sig_type=std_logic lab=VSS}
+T {second unit of Cg1} 1900 4640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 4600 0 0 {name=Cg2b model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2300 4570 0 0 {name=l402 sig_type=std_logic lab=G1N}
+C {lab_pin.sym} 2300 4630 0 0 {name=l403 sig_type=std_logic lab=VSS}
+T {second unit of Cg2} 2360 4640 0 0 0.15 0.15 {}
