@@ -154,102 +154,6 @@ C {lab_pin.sym} 480 1680 0 0 {name=l84 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 1650 0 0 {name=l85 sig_type=std_logic lab=IGAIN}
 C {lab_pin.sym} 480 1710 0 0 {name=l86 sig_type=std_logic lab=VSS}
 T {power-down} 520 1720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 1680 0 0 {name=Mt W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 1680 0 0 {name=l87 sig_type=std_logic lab=IGAIN}
-C {lab_pin.sym} 940 1680 0 0 {name=l88 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 940 1650 0 0 {name=l89 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 940 1710 0 0 {name=l90 sig_type=std_logic lab=VSS}
-T {1:1 tail} 980 1720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 1680 0 0 {name=M1a W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1360 1680 0 0 {name=l91 sig_type=std_logic lab=G1N}
-C {lab_pin.sym} 1400 1680 0 0 {name=l92 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1400 1650 0 0 {name=l93 sig_type=std_logic lab=C1A}
-C {lab_pin.sym} 1400 1710 0 0 {name=l94 sig_type=std_logic lab=T1}
-T {two W 20 L 2 units a side, interleaved ABBA with M1b; 80 um2 keeps the gate load on the divider small} 1440 1720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 1680 0 0 {name=M1b W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1680 0 0 {name=l95 sig_type=std_logic lab=G1P}
-C {lab_pin.sym} 1860 1680 0 0 {name=l96 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1860 1650 0 0 {name=l97 sig_type=std_logic lab=C1B}
-C {lab_pin.sym} 1860 1710 0 0 {name=l98 sig_type=std_logic lab=T1}
-T {matched to XM1a} 1900 1720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 1680 0 0 {name=M1e W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2280 1680 0 0 {name=l99 sig_type=std_logic lab=VK}
-C {lab_pin.sym} 2320 1680 0 0 {name=l100 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2320 1650 0 0 {name=l101 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 2320 1710 0 0 {name=l102 sig_type=std_logic lab=C1A}
-T {cascode, keeps gm1 output conductance well below gm2} 2360 1720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=M1f W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 2000 0 0 {name=l103 sig_type=std_logic lab=VK}
-C {lab_pin.sym} 20 2000 0 0 {name=l104 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 1970 0 0 {name=l105 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 20 2030 0 0 {name=l106 sig_type=std_logic lab=C1B}
-T {matched to XM1e} 60 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 2000 0 0 {name=M1c W=2 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 2000 0 0 {name=l107 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 480 2000 0 0 {name=l108 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 1970 0 0 {name=l109 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 2030 0 0 {name=l110 sig_type=std_logic lab=OUTN}
-T {load diode, its drain is the output reference so the mirror sees equal drain voltages at every gain; long, so it runs in strong inversion at I_MAX and its mismatch stays under 1 %} 520 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 2000 0 0 {name=M1d W=2 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 900 2000 0 0 {name=l111 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 940 2000 0 0 {name=l112 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 940 1970 0 0 {name=l113 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 940 2030 0 0 {name=l114 sig_type=std_logic lab=OUTP}
-T {20 um2 of gate keeps the mirror pole near 1 MHz at low i_gain} 980 2040 0 0 0.15 0.15 {}
-T {gm2 wired as a resistor, resistor degenerated} 0 2200 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2320 0 0 {name=M2t1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 2320 0 0 {name=l115 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 20 2320 0 0 {name=l116 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 2290 0 0 {name=l117 sig_type=std_logic lab=S2A}
-C {lab_pin.sym} 20 2350 0 0 {name=l118 sig_type=std_logic lab=VSS}
-T {50 nA unit} 60 2360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 2320 0 0 {name=M2t1b W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 2320 0 0 {name=l119 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 480 2320 0 0 {name=l120 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 480 2290 0 0 {name=l121 sig_type=std_logic lab=S2A}
-C {lab_pin.sym} 480 2350 0 0 {name=l122 sig_type=std_logic lab=VSS}
-T {second unit, 100 nA a side absorbs the offset current of gm1 under mismatch} 520 2360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 2320 0 0 {name=M2t2 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 2320 0 0 {name=l123 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 940 2320 0 0 {name=l124 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 940 2290 0 0 {name=l125 sig_type=std_logic lab=S2B}
-C {lab_pin.sym} 940 2350 0 0 {name=l126 sig_type=std_logic lab=VSS}
-T {50 nA unit} 980 2360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 2320 0 0 {name=M2t2b W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1360 2320 0 0 {name=l127 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1400 2320 0 0 {name=l128 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1400 2290 0 0 {name=l129 sig_type=std_logic lab=S2B}
-C {lab_pin.sym} 1400 2350 0 0 {name=l130 sig_type=std_logic lab=VSS}
-T {second unit} 1440 2360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1840 2320 0 0 {name=Rs2 L=7750 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1840 2350 0 0 {name=l131 sig_type=std_logic lab=S2A}
-C {lab_pin.sym} 1840 2290 0 0 {name=l132 sig_type=std_logic lab=S2B}
-C {lab_pin.sym} 1820 2320 0 0 {name=l133 sig_type=std_logic lab=VSS}
-T {8.6 Mohm sets gm2 near 130 nS and the output pole near 150 kHz} 1900 2360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 2320 0 0 {name=M2a W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2280 2320 0 0 {name=l134 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 2320 2320 0 0 {name=l135 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2320 2290 0 0 {name=l136 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 2320 2350 0 0 {name=l137 sig_type=std_logic lab=S2A}
-T {reference side} 2360 2360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2640 0 0 {name=M2b W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 2640 0 0 {name=l138 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 20 2640 0 0 {name=l139 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 2610 0 0 {name=l140 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 2670 0 0 {name=l141 sig_type=std_logic lab=S2B}
-T {input side, drain to VDD so the resistor body capacitance stays off the output} 60 2680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 2640 0 0 {name=M2c W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 2640 0 0 {name=l142 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 480 2640 0 0 {name=l143 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 2610 0 0 {name=l144 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 2670 0 0 {name=l145 sig_type=std_logic lab=D2}
-T {mirror diode} 520 2680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 2640 0 0 {name=M2d W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 900 2640 0 0 {name=l146 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 940 2640 0 0 {name=l147 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 940 2610 0 0 {name=l148 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 940 2670 0 0 {name=l149 sig_type=std_logic lab=OUTP}
-T {mirror output} 980 2680 0 0 0.15 0.15 {}
 T {power-down of the outputs} 0 3480 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3600 0 0 {name=Mpd3 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 3600 0 0 {name=l182 sig_type=std_logic lab=EN}
@@ -263,31 +167,7 @@ C {lab_pin.sym} 480 3600 0 0 {name=l187 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 3570 0 0 {name=l188 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 480 3630 0 0 {name=l189 sig_type=std_logic lab=OUTP}
 T {output shorted to the reference while off} 520 3640 0 0 0.15 0.15 {}
-T {second units of the pairs, tail degeneration, standing mirror current} 0 4160 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 4280 0 0 {name=M1a2 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 4280 0 0 {name=l301 sig_type=std_logic lab=G1N}
-C {lab_pin.sym} 20 4280 0 0 {name=l302 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 4250 0 0 {name=l303 sig_type=std_logic lab=C1A}
-C {lab_pin.sym} 20 4310 0 0 {name=l304 sig_type=std_logic lab=T1}
-T {second unit of M1a} 60 4320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 4280 0 0 {name=M1b2 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 4280 0 0 {name=l305 sig_type=std_logic lab=G1P}
-C {lab_pin.sym} 480 4280 0 0 {name=l306 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 480 4250 0 0 {name=l307 sig_type=std_logic lab=C1B}
-C {lab_pin.sym} 480 4310 0 0 {name=l308 sig_type=std_logic lab=T1}
-T {second unit of M1b} 520 4320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 4280 0 0 {name=M2a2 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 4280 0 0 {name=l309 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 940 4280 0 0 {name=l310 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 940 4250 0 0 {name=l311 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 940 4310 0 0 {name=l312 sig_type=std_logic lab=S2A}
-T {second unit of M2a} 980 4320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 4280 0 0 {name=M2b2 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1360 4280 0 0 {name=l313 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1400 4280 0 0 {name=l314 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1400 4250 0 0 {name=l315 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1400 4310 0 0 {name=l316 sig_type=std_logic lab=S2B}
-T {second unit of M2b} 1440 4320 0 0 0.15 0.15 {}
+T {tail degeneration, standing mirror current} 0 4160 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1840 4280 0 0 {name=Rg L=3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1840 4250 0 0 {name=l317 sig_type=std_logic lab=SG}
 C {lab_pin.sym} 1840 4310 0 0 {name=l318 sig_type=std_logic lab=VSS}
@@ -325,3 +205,130 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 4600 0 0 {name=Cg2b model=cap_mim_m3_1 W=
 C {lab_pin.sym} 2300 4570 0 0 {name=l402 sig_type=std_logic lab=G1N}
 C {lab_pin.sym} 2300 4630 0 0 {name=l403 sig_type=std_logic lab=VSS}
 T {second unit of Cg2} 2360 4640 0 0 0.15 0.15 {}
+T {gm1: NMOS pair with lvt cascodes into a PMOS mirror, tail set by the controller} 3000 -150 0 0 0.35 0.35 {}
+N 3220 40 3580 40 {lab=VDD}
+N 3220 40 3220 70 {lab=VDD}
+N 3580 40 3580 70 {lab=VDD}
+C {lab_pin.sym} 3220 40 0 0 {name=l500 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 100 0 0 {name=M1c W=2 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3220 100 2 0 {name=l501 sig_type=std_logic lab=VDD}
+N 3180 100 3180 160 {lab=OUTN}
+N 3180 160 3220 160 {lab=OUTN}
+N 3220 130 3220 160 {lab=OUTN}
+N 3220 160 3220 220 {lab=OUTN}
+C {lab_pin.sym} 3180 160 0 0 {name=l502 sig_type=std_logic lab=OUTN}
+T {mirror diode, its drain is the output reference so both mirror devices see equal drain voltages; L 10 keeps it in strong inversion at I_MAX} 2500 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 100 0 1 {name=M1d W=2 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3580 100 0 0 {name=l503 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3620 100 2 0 {name=l504 sig_type=std_logic lab=OUTN}
+N 3580 130 3580 160 {lab=OUTP}
+N 3580 160 3580 220 {lab=OUTP}
+C {lab_pin.sym} 3580 160 2 0 {name=l505 sig_type=std_logic lab=OUTP}
+T {mirror output, matched to M1c} 3660 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 250 0 0 {name=M1e W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3180 250 0 0 {name=l506 sig_type=std_logic lab=VK}
+C {lab_pin.sym} 3220 250 2 0 {name=l507 sig_type=std_logic lab=VSS}
+T {lvt cascodes, W 4 L 1: lift the output resistance of gm1 far above 1/gm2, narrow to keep the output node small} 2500 230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 250 0 1 {name=M1f W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3620 250 2 0 {name=l508 sig_type=std_logic lab=VK}
+C {lab_pin.sym} 3580 250 0 0 {name=l509 sig_type=std_logic lab=VSS}
+N 3220 280 3220 370 {lab=C1A}
+N 3100 370 3220 370 {lab=C1A}
+N 3580 280 3580 370 {lab=C1B}
+N 3580 370 3700 370 {lab=C1B}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 400 0 0 {name=M1a W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3180 400 0 0 {name=l510 sig_type=std_logic lab=G1N}
+C {lab_pin.sym} 3220 400 2 0 {name=l511 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3080 400 0 0 {name=M1a2 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3060 400 0 0 {name=l512 sig_type=std_logic lab=G1N}
+C {lab_pin.sym} 3100 400 2 0 {name=l513 sig_type=std_logic lab=VSS}
+T {two W 20 L 2 units a side, interleaved ABBA with M1b; 80 um2 keeps the gate load on the divider small} 2500 460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 400 0 1 {name=M1b W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 400 2 0 {name=l514 sig_type=std_logic lab=G1P}
+C {lab_pin.sym} 3580 400 0 0 {name=l515 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3720 400 0 1 {name=M1b2 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3740 400 2 0 {name=l516 sig_type=std_logic lab=G1P}
+C {lab_pin.sym} 3700 400 0 0 {name=l517 sig_type=std_logic lab=VSS}
+T {matched to M1a} 3780 460 0 0 0.15 0.15 {}
+N 3100 430 3220 430 {lab=T1}
+N 3220 430 3400 430 {lab=T1}
+N 3400 430 3580 430 {lab=T1}
+N 3580 430 3700 430 {lab=T1}
+N 3400 430 3400 520 {lab=T1}
+C {sky130_fd_pr/nfet_01v8.sym} 3380 550 0 0 {name=Mt W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3360 550 0 0 {name=l518 sig_type=std_logic lab=IGAIN}
+C {lab_pin.sym} 3400 550 2 0 {name=l519 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3400 580 0 0 {name=l520 sig_type=std_logic lab=VSS}
+T {1:1 copy of i_gain, W 8 L 4 so that drain voltage moves the copy little} 3440 600 0 0 0.15 0.15 {}
+T {gm2 wired as a resistor: degenerated pair, reference side mirrored onto the output} 3960 -150 0 0 0.35 0.35 {}
+N 4120 40 4480 40 {lab=VDD}
+N 4120 40 4120 70 {lab=VDD}
+N 4480 40 4480 70 {lab=VDD}
+C {lab_pin.sym} 4120 40 0 0 {name=l521 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4100 100 0 0 {name=M2c W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4120 100 2 0 {name=l522 sig_type=std_logic lab=VDD}
+N 4080 100 4080 160 {lab=D2}
+N 4080 160 4120 160 {lab=D2}
+N 4120 130 4120 160 {lab=D2}
+N 4120 160 4120 220 {lab=D2}
+T {mirror diode of the reference side} 3960 60 2 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4500 100 0 1 {name=M2d W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4480 100 0 0 {name=l523 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4520 100 2 0 {name=l524 sig_type=std_logic lab=D2}
+N 4480 130 4480 160 {lab=OUTP}
+C {lab_pin.sym} 4480 160 2 0 {name=l525 sig_type=std_logic lab=OUTP}
+T {mirror output onto OUTP} 4560 60 0 0 0.15 0.15 {}
+N 4000 220 4120 220 {lab=D2}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 250 0 0 {name=M2a W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4080 250 0 0 {name=l526 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 4120 250 2 0 {name=l527 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3980 250 0 0 {name=M2a2 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3960 250 0 0 {name=l528 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 4000 250 2 0 {name=l529 sig_type=std_logic lab=VSS}
+T {two W 2 L 1 units a side, ABBA with M2b} 3960 320 2 1 0.15 0.15 {}
+N 4000 280 4120 280 {lab=S2A}
+N 4120 280 4120 360 {lab=S2A}
+N 4120 360 4300 360 {lab=S2A}
+N 4120 360 4120 450 {lab=S2A}
+N 4480 220 4600 220 {lab=VDD}
+C {lab_pin.sym} 4480 220 0 0 {name=l530 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 250 0 1 {name=M2b W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4520 250 2 0 {name=l531 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 4480 250 0 0 {name=l532 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4620 250 0 1 {name=M2b2 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4640 250 2 0 {name=l533 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 4600 250 0 0 {name=l534 sig_type=std_logic lab=VSS}
+T {input side, drain to VDD so that the resistor body capacitance stays off the output} 4680 260 0 0 0.15 0.15 {}
+N 4480 280 4600 280 {lab=S2B}
+N 4480 280 4480 300 {lab=S2B}
+N 4300 300 4480 300 {lab=S2B}
+N 4480 300 4480 450 {lab=S2B}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4300 330 0 0 {name=Rs2 L=7750 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 4280 330 0 0 {name=l535 sig_type=std_logic lab=VSS}
+T {8.6 Mohm sets gm2 near 130 nS and the output pole near 150 kHz} 4200 390 0 0 0.15 0.15 {}
+N 4000 450 4120 450 {lab=S2A}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 480 0 0 {name=M2t1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4080 480 0 0 {name=l536 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 4120 480 2 0 {name=l537 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4120 510 0 0 {name=l538 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3980 480 0 0 {name=M2t1b W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3960 480 0 0 {name=l539 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 4000 480 2 0 {name=l540 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4000 510 0 0 {name=l541 sig_type=std_logic lab=VSS}
+T {100 nA a side from two 50 nA units, which absorbs the offset current of gm1} 3960 560 2 1 0.15 0.15 {}
+N 4480 450 4600 450 {lab=S2B}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 480 0 1 {name=M2t2 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4520 480 2 0 {name=l542 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 4480 480 0 0 {name=l543 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4480 510 0 0 {name=l544 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4620 480 0 1 {name=M2t2b W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4640 480 2 0 {name=l545 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 4600 480 0 0 {name=l546 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4600 510 0 0 {name=l547 sig_type=std_logic lab=VSS}
+T {matched to M2t1} 4680 520 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3220 370 2 0 {name=l548 sig_type=std_logic lab=C1A}
+C {lab_pin.sym} 3580 370 0 0 {name=l549 sig_type=std_logic lab=C1B}
+C {lab_pin.sym} 3400 430 2 0 {name=l550 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 4120 220 2 0 {name=l551 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 4120 360 2 0 {name=l552 sig_type=std_logic lab=S2A}
+C {lab_pin.sym} 4480 300 0 0 {name=l553 sig_type=std_logic lab=S2B}
