@@ -149,10 +149,14 @@ set capY(low) [expr {-12.0 - [llength $tracks(low)] * $pitch - 2.0}]
 # nmos row, output side first so that the output tracks stay short
 set cursor(n) 0.0
 tap n
-mos n xM1s sky130_fd_pr__nfet_01v8 1 4 OUTN NB VSS
-mos n xM2s1 sky130_fd_pr__nfet_01v8 1 4 OUTP NB VSS
-mos n xM2s2 sky130_fd_pr__nfet_01v8 1 4 OUTP NB VSS
-mos n xM2s3 sky130_fd_pr__nfet_01v8 1 4 OUTP NB VSS
+mos n xM1s sky130_fd_pr__nfet_01v8 2 8 OUTN NB VSS
+mos n xM2s1 sky130_fd_pr__nfet_01v8 2 8 OUTP NB VSS
+tap n
+mos n xM2s2 sky130_fd_pr__nfet_01v8 2 8 OUTP NB VSS
+mos n xM2s3 sky130_fd_pr__nfet_01v8 2 8 OUTP NB VSS
+tap n
+mos n xM1e sky130_fd_pr__nfet_01v8_lvt 4 1 OUTN VK C1A
+mos n xM1f sky130_fd_pr__nfet_01v8_lvt 4 1 C1B VK OUTP
 tap n
 
 # gm2 pair, ABBA between dummies
@@ -162,9 +166,6 @@ mos n xM2b sky130_fd_pr__nfet_01v8 2 1 S2B OUTP VDD up
 mos n xM2b2 sky130_fd_pr__nfet_01v8 2 1 VDD OUTP S2B up
 mos n xM2a2 sky130_fd_pr__nfet_01v8 2 1 S2A OUTN D2 up
 mos n xD4 sky130_fd_pr__nfet_01v8 2 1 VSS VSS VSS
-tap n
-mos n xM1e sky130_fd_pr__nfet_01v8_lvt 4 1 OUTN VK C1A
-mos n xM1f sky130_fd_pr__nfet_01v8_lvt 4 1 C1B VK OUTP
 tap n
 
 # gm1 pair, ABBA between dummies
@@ -178,14 +179,15 @@ tap n
 mos n xMg sky130_fd_pr__nfet_01v8 8 4 IGAIN IGAIN SG
 mos n xMt sky130_fd_pr__nfet_01v8 8 4 T1 IGAIN VSS
 tap n
-mos n xM2t1 sky130_fd_pr__nfet_01v8 1 4 S2A NB VSS
-mos n xM2t1b sky130_fd_pr__nfet_01v8 1 4 S2A NB VSS
-mos n xM2t2 sky130_fd_pr__nfet_01v8 1 4 S2B NB VSS
-mos n xM2t2b sky130_fd_pr__nfet_01v8 1 4 S2B NB VSS
+mos n xM2t1 sky130_fd_pr__nfet_01v8 2 8 S2A NB VSS
+mos n xM2t1b sky130_fd_pr__nfet_01v8 2 8 S2A NB VSS
 tap n
-mos n xMnb sky130_fd_pr__nfet_01v8 1 4 NB NB VSS
-mos n xMr3 sky130_fd_pr__nfet_01v8 0.5 4 VB NB VSS
-mos n xMr5 sky130_fd_pr__nfet_01v8 0.5 4 VK NB VSS
+mos n xM2t2 sky130_fd_pr__nfet_01v8 2 8 S2B NB VSS
+mos n xM2t2b sky130_fd_pr__nfet_01v8 2 8 S2B NB VSS
+tap n
+mos n xMnb sky130_fd_pr__nfet_01v8 2 8 NB NB VSS
+mos n xMr3 sky130_fd_pr__nfet_01v8 1 8 VB NB VSS
+mos n xMr5 sky130_fd_pr__nfet_01v8 1 8 VK NB VSS
 tap n
 mos n xMi1 sky130_fd_pr__nfet_01v8 0.42 0.5 EN ENB VSS
 mos n xMpd2 sky130_fd_pr__nfet_01v8 0.42 0.5 NB ENB VSS
@@ -206,16 +208,16 @@ terminal middle VSS $cx [expr {$y1 - 0.6}]
 set cursor(n) [expr {$x1 + 3.0}]
 snake xRb1 20 125 G1P VB
 snake xRb2 20 125 G1N VB
-snake xRs2 62 125 S2A S2B
+snake xRs2 56 125 S2A S2B
 
 # pmos row, output side first
 set cursor(p) 0.0
 tap p
-mos p xMpd5 sky130_fd_pr__pfet_01v8 0.42 0.5 OUTP EN OUTN
 mos p xMpd3 sky130_fd_pr__pfet_01v8 0.42 0.5 OUTN EN VDD
-mos p xM1c sky130_fd_pr__pfet_01v8_lvt 2 10 OUTN OUTN VDD
+mos p xM1c sky130_fd_pr__pfet_01v8_lvt 4 10 OUTN OUTN VDD
 tap p
-mos p xM1d sky130_fd_pr__pfet_01v8_lvt 2 10 VDD OUTN OUTP
+mos p xM1d sky130_fd_pr__pfet_01v8_lvt 4 10 VDD OUTN OUTP
+mos p xMpd5 sky130_fd_pr__pfet_01v8 0.42 0.5 OUTP EN OUTN
 tap p
 mos p xM2c sky130_fd_pr__pfet_01v8_lvt 2 4 D2 D2 VDD
 mos p xM2d sky130_fd_pr__pfet_01v8_lvt 2 4 VDD D2 OUTP

@@ -45,12 +45,12 @@ C {lab_pin.sym} 940 400 0 0 {name=l18 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 370 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 430 0 0 {name=l20 sig_type=std_logic lab=NB}
 T {50 nA copy into the NMOS reference} 980 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 400 0 0 {name=Mnb W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 400 0 0 {name=Mnb W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1360 400 0 0 {name=l21 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1400 400 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1400 370 0 0 {name=l23 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1400 430 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {NMOS reference diode} 1440 440 0 0 0.15 0.15 {}
+T {NMOS reference diode, the W 2 L 8 unit of every NB copy; L 8 keeps copies alike at different drain voltages} 1440 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1840 400 0 0 {name=Mpd2 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 400 0 0 {name=l25 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1860 400 0 0 {name=l26 sig_type=std_logic lab=VSS}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 1860 370 0 0 {name=l27 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1860 430 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {power-down: NMOS gates to VSS} 1900 440 0 0 0.15 0.15 {}
 T {input bias and cascode bias} 0 600 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=Mr3 W=0.5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=Mr3 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 720 0 0 {name=l29 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 20 720 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 690 0 0 {name=l31 sig_type=std_logic lab=VB}
@@ -86,7 +86,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 720 0 0 {name=Crb model=cap_mim_m3_1 W=22
 C {lab_pin.sym} 1840 690 0 0 {name=l45 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1840 750 0 0 {name=l46 sig_type=std_logic lab=VSS}
 T {1 pF keeps the bias quiet against the coupling resistors} 1900 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 720 0 0 {name=Mr5 W=0.5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 720 0 0 {name=Mr5 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2280 720 0 0 {name=l47 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 2320 720 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 690 0 0 {name=l49 sig_type=std_logic lab=VK}
@@ -173,25 +173,25 @@ C {lab_pin.sym} 1840 4250 0 0 {name=l317 sig_type=std_logic lab=SG}
 C {lab_pin.sym} 1840 4310 0 0 {name=l318 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 4280 0 0 {name=l319 sig_type=std_logic lab=VSS}
 T {3.9 kohm under the diode lifts the tail current by exp(i R / n U_T), which cancels the fall of gm/I toward I_MAX} 1900 4320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 4600 0 0 {name=M1s W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4600 0 0 {name=M1s W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 4600 0 0 {name=l320 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 20 4600 0 0 {name=l321 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 4570 0 0 {name=l322 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 20 4630 0 0 {name=l323 sig_type=std_logic lab=VSS}
 T {50 nA standing current keeps the mirror pole above 1 MHz at the lowest i_gain} 60 4640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 4600 0 0 {name=M2s1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 4600 0 0 {name=M2s1 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 4600 0 0 {name=l324 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 480 4600 0 0 {name=l325 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 4570 0 0 {name=l326 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 480 4630 0 0 {name=l327 sig_type=std_logic lab=VSS}
 T {returns the standing current} 520 4640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 4600 0 0 {name=M2s2 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 920 4600 0 0 {name=M2s2 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 4600 0 0 {name=l328 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 940 4600 0 0 {name=l329 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 4570 0 0 {name=l330 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 940 4630 0 0 {name=l331 sig_type=std_logic lab=VSS}
 T {returns the gm2 mirror current} 980 4640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 4600 0 0 {name=M2s3 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 4600 0 0 {name=M2s3 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1360 4600 0 0 {name=l332 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1400 4600 0 0 {name=l333 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1400 4570 0 0 {name=l334 sig_type=std_logic lab=OUTP}
@@ -210,15 +210,15 @@ N 3220 40 3580 40 {lab=VDD}
 N 3220 40 3220 70 {lab=VDD}
 N 3580 40 3580 70 {lab=VDD}
 C {lab_pin.sym} 3220 40 0 0 {name=l500 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 100 0 0 {name=M1c W=2 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 100 0 0 {name=M1c W=4 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3220 100 2 0 {name=l501 sig_type=std_logic lab=VDD}
 N 3180 100 3180 160 {lab=OUTN}
 N 3180 160 3220 160 {lab=OUTN}
 N 3220 130 3220 160 {lab=OUTN}
 N 3220 160 3220 220 {lab=OUTN}
 C {lab_pin.sym} 3180 160 0 0 {name=l502 sig_type=std_logic lab=OUTN}
-T {mirror diode, its drain is the output reference so both mirror devices see equal drain voltages; L 10 keeps it in strong inversion at I_MAX} 2500 60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 100 0 1 {name=M1d W=2 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror diode, its drain is the output reference so both mirror devices see equal drain voltages; W 4 L 10 keeps it in strong inversion at I_MAX and leaves OUTN high enough for a 0.2 V output offset} 2500 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 100 0 1 {name=M1d W=4 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3580 100 0 0 {name=l503 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3620 100 2 0 {name=l504 sig_type=std_logic lab=OUTN}
 N 3580 130 3580 160 {lab=OUTP}
@@ -303,25 +303,25 @@ N 4480 280 4600 280 {lab=S2B}
 N 4480 280 4480 300 {lab=S2B}
 N 4300 300 4480 300 {lab=S2B}
 N 4480 300 4480 450 {lab=S2B}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4300 330 0 0 {name=Rs2 L=7750 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4300 330 0 0 {name=Rs2 L=7000 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 4280 330 0 0 {name=l535 sig_type=std_logic lab=VSS}
-T {8.6 Mohm sets gm2 near 130 nS and the output pole near 150 kHz} 4200 390 0 0 0.15 0.15 {}
+T {7.8 Mohm sets gm2 near 140 nS and the output pole near 150 kHz with the drawn wiring} 4200 390 0 0 0.15 0.15 {}
 N 4000 450 4120 450 {lab=S2A}
-C {sky130_fd_pr/nfet_01v8.sym} 4100 480 0 0 {name=M2t1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 480 0 0 {name=M2t1 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4080 480 0 0 {name=l536 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 4120 480 2 0 {name=l537 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4120 510 0 0 {name=l538 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3980 480 0 0 {name=M2t1b W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3980 480 0 0 {name=M2t1b W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3960 480 0 0 {name=l539 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 4000 480 2 0 {name=l540 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4000 510 0 0 {name=l541 sig_type=std_logic lab=VSS}
 T {100 nA a side from two 50 nA units, which absorbs the offset current of gm1} 3960 560 2 1 0.15 0.15 {}
 N 4480 450 4600 450 {lab=S2B}
-C {sky130_fd_pr/nfet_01v8.sym} 4500 480 0 1 {name=M2t2 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 480 0 1 {name=M2t2 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4520 480 2 0 {name=l542 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 4480 480 0 0 {name=l543 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4480 510 0 0 {name=l544 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4620 480 0 1 {name=M2t2b W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4620 480 0 1 {name=M2t2b W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4640 480 2 0 {name=l545 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 4600 480 0 0 {name=l546 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4600 510 0 0 {name=l547 sig_type=std_logic lab=VSS}
