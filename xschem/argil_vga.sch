@@ -141,7 +141,7 @@ C {lab_pin.sym} 2300 1390 0 0 {name=l76 sig_type=std_logic lab=G1N}
 C {lab_pin.sym} 2300 1330 0 0 {name=l77 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 2280 1360 0 0 {name=l78 sig_type=std_logic lab=VSS}
 T {matched to XRb1} 2360 1400 0 0 0.15 0.15 {}
-T {gm1, tail set by the controller} 0 1560 0 0 0.35 0.35 {}
+T {gain current input} 0 1560 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1680 0 0 {name=Mg W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1680 0 0 {name=l79 sig_type=std_logic lab=IGAIN}
 C {lab_pin.sym} 20 1680 0 0 {name=l80 sig_type=std_logic lab=VSS}
@@ -178,7 +178,7 @@ C {lab_pin.sym} -20 4600 0 0 {name=l320 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 20 4600 0 0 {name=l321 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 4570 0 0 {name=l322 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 20 4630 0 0 {name=l323 sig_type=std_logic lab=VSS}
-T {50 nA standing current keeps the mirror pole above 1 MHz at the lowest i_gain} 60 4640 0 0 0.15 0.15 {}
+T {50 nA standing current keeps the mirror pole near 1 MHz at the lowest i_gain} 60 4640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 4600 0 0 {name=M2s1 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 4600 0 0 {name=l324 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 480 4600 0 0 {name=l325 sig_type=std_logic lab=VSS}
