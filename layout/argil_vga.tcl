@@ -206,8 +206,8 @@ terminal low SG $cx [expr {$y0 + 0.6}]
 patch via1 $cx [expr {$y1 - 0.6}] 0.26 0.32
 terminal middle VSS $cx [expr {$y1 - 0.6}]
 set cursor(n) [expr {$x1 + 3.0}]
-snake xRb1 20 125 G1P VB
-snake xRb2 20 125 G1N VB
+snake xRb1 16 125 G1P VB
+snake xRb2 16 125 G1N VB
 snake xRs2 56 125 S2A S2B
 
 # pmos row, output side first

@@ -114,33 +114,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1040 0 0 {name=Crk model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 1380 1010 0 0 {name=l63 sig_type=std_logic lab=VK}
 C {lab_pin.sym} 1380 1070 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {1 pF decoupling} 1440 1080 0 0 0.15 0.15 {}
-T {input coupling, 1:4 capacitive attenuation} 0 1240 0 0 0.35 0.35 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1360 0 0 {name=Cc1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1330 0 0 {name=l65 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 0 1390 0 0 {name=l66 sig_type=std_logic lab=G1P}
-T {1 pF series, with Cg gives 1:4 so gm1 stays linear to 0.27 V at its input} 60 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 1360 0 0 {name=Cc2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 460 1330 0 0 {name=l67 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 460 1390 0 0 {name=l68 sig_type=std_logic lab=G1N}
-T {matched to XCc1} 520 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 1360 0 0 {name=Cg1 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
-C {lab_pin.sym} 920 1330 0 0 {name=l69 sig_type=std_logic lab=G1P}
-C {lab_pin.sym} 920 1390 0 0 {name=l70 sig_type=std_logic lab=VSS}
-T {two 27 x 27 units a side (3 pF) make the 1:4 divider with Cc, so the pair sees a quarter of the preamp swing} 980 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1360 0 0 {name=Cg2 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1380 1330 0 0 {name=l71 sig_type=std_logic lab=G1N}
-C {lab_pin.sym} 1380 1390 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {matched to XCg1} 1440 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1840 1360 0 0 {name=Rb1 L=2500 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1840 1390 0 0 {name=l73 sig_type=std_logic lab=G1P}
-C {lab_pin.sym} 1840 1330 0 0 {name=l74 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 1820 1360 0 0 {name=l75 sig_type=std_logic lab=VSS}
-T {2.5 Mohm with 4 pF gives tau 10 us, corner 16 kHz} 1900 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2300 1360 0 0 {name=Rb2 L=2500 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2300 1390 0 0 {name=l76 sig_type=std_logic lab=G1N}
-C {lab_pin.sym} 2300 1330 0 0 {name=l77 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 2280 1360 0 0 {name=l78 sig_type=std_logic lab=VSS}
-T {matched to XRb1} 2360 1400 0 0 0.15 0.15 {}
 T {gain current input} 0 1560 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1680 0 0 {name=Mg W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1680 0 0 {name=l79 sig_type=std_logic lab=IGAIN}
@@ -197,14 +170,6 @@ C {lab_pin.sym} 1400 4600 0 0 {name=l333 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1400 4570 0 0 {name=l334 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1400 4630 0 0 {name=l335 sig_type=std_logic lab=VSS}
 T {returns the gm2 mirror current} 1440 4640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 4600 0 0 {name=Cg1b model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1840 4570 0 0 {name=l400 sig_type=std_logic lab=G1P}
-C {lab_pin.sym} 1840 4630 0 0 {name=l401 sig_type=std_logic lab=VSS}
-T {second unit of Cg1} 1900 4640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 4600 0 0 {name=Cg2b model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2300 4570 0 0 {name=l402 sig_type=std_logic lab=G1N}
-C {lab_pin.sym} 2300 4630 0 0 {name=l403 sig_type=std_logic lab=VSS}
-T {second unit of Cg2} 2360 4640 0 0 0.15 0.15 {}
 T {gm1: NMOS pair with lvt cascodes into a PMOS mirror, tail set by the controller} 3000 -150 0 0 0.35 0.35 {}
 N 3220 40 3580 40 {lab=VDD}
 N 3220 40 3220 70 {lab=VDD}
@@ -332,3 +297,48 @@ C {lab_pin.sym} 3400 430 2 0 {name=l550 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 4120 220 2 0 {name=l551 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 4120 360 2 0 {name=l552 sig_type=std_logic lab=S2A}
 C {lab_pin.sym} 4480 300 0 0 {name=l553 sig_type=std_logic lab=S2B}
+T {input coupling, 1:4 capacitive attenuation} 1900 -150 0 0 0.35 0.35 {}
+C {lab_pin.sym} 2000 100 0 0 {name=l600 sig_type=std_logic lab=INP}
+N 2000 100 2100 100 {lab=INP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 130 0 0 {name=Cc1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {1 pF series, with Cg gives 1:4 so gm1 stays linear to 0.27 V at its input} 1900 -60 0 0 0.15 0.15 {}
+N 2100 160 2100 190 {lab=G1P}
+N 2100 190 2200 190 {lab=G1P}
+N 2200 190 2280 190 {lab=G1P}
+N 2280 190 2360 190 {lab=G1P}
+N 2360 190 2440 190 {lab=G1P}
+C {lab_pin.sym} 2440 190 2 0 {name=l601 sig_type=std_logic lab=G1P}
+N 2200 190 2200 220 {lab=G1P}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 250 0 0 {name=Cg1 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 280 0 0 {name=l602 sig_type=std_logic lab=VSS}
+N 2280 190 2280 220 {lab=G1P}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 250 0 0 {name=Cg1b model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2280 280 0 0 {name=l603 sig_type=std_logic lab=VSS}
+T {two 27 x 27 units a side (3 pF) make the 1:4 divider with Cc} 2040 300 0 0 0.15 0.15 {}
+N 2360 160 2360 190 {lab=G1P}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2360 130 0 0 {name=Rb1 L=2000 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2360 100 0 0 {name=l604 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 2340 130 0 0 {name=l605 sig_type=std_logic lab=VSS}
+T {2.2 Mohm with 4 pF gives tau 9 us, corner 18 kHz} 2400 80 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2000 500 0 0 {name=l606 sig_type=std_logic lab=INN}
+N 2000 500 2100 500 {lab=INN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 530 0 0 {name=Cc2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {matched to Cc1} 1960 560 0 0 0.15 0.15 {}
+N 2100 560 2100 590 {lab=G1N}
+N 2100 590 2200 590 {lab=G1N}
+N 2200 590 2280 590 {lab=G1N}
+N 2280 590 2360 590 {lab=G1N}
+N 2360 590 2440 590 {lab=G1N}
+C {lab_pin.sym} 2440 590 2 0 {name=l607 sig_type=std_logic lab=G1N}
+N 2200 590 2200 620 {lab=G1N}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 650 0 0 {name=Cg2 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 680 0 0 {name=l608 sig_type=std_logic lab=VSS}
+N 2280 590 2280 620 {lab=G1N}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 650 0 0 {name=Cg2b model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2280 680 0 0 {name=l609 sig_type=std_logic lab=VSS}
+T {matched to Cg1, Cg1b} 2040 700 0 0 0.15 0.15 {}
+N 2360 560 2360 590 {lab=G1N}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2360 530 0 0 {name=Rb2 L=2000 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2360 500 0 0 {name=l610 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 2340 530 0 0 {name=l611 sig_type=std_logic lab=VSS}
+T {matched to Rb1} 2400 480 0 0 0.15 0.15 {}
