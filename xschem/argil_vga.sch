@@ -26,150 +26,62 @@ C {lab_pin.sym} 480 80 0 0 {name=l6 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 50 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 110 0 0 {name=l8 sig_type=std_logic lab=EN}
 T {minimum inverter} 520 120 0 0 0.15 0.15 {}
-T {bias mirror} 0 280 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=Mb W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 400 0 0 {name=l9 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 20 400 0 0 {name=l10 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 370 0 0 {name=l11 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 430 0 0 {name=l12 sig_type=std_logic lab=IB}
-T {50 nA reference diode} 60 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 400 0 0 {name=Mpd1 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 400 0 0 {name=l13 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 480 400 0 0 {name=l14 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 370 0 0 {name=l15 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 430 0 0 {name=l16 sig_type=std_logic lab=IB}
-T {power-down: mirror gates to VDD} 520 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 400 0 0 {name=Mb2 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 900 400 0 0 {name=l17 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 940 400 0 0 {name=l18 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 940 370 0 0 {name=l19 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 940 430 0 0 {name=l20 sig_type=std_logic lab=NB}
-T {50 nA copy into the NMOS reference} 980 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 400 0 0 {name=Mnb W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1360 400 0 0 {name=l21 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1400 400 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1400 370 0 0 {name=l23 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1400 430 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {NMOS reference diode, the W 2 L 8 unit of every NB copy; L 8 keeps copies alike at different drain voltages} 1440 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 400 0 0 {name=Mpd2 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 400 0 0 {name=l25 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1860 400 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1860 370 0 0 {name=l27 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1860 430 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {power-down: NMOS gates to VSS} 1900 440 0 0 0.15 0.15 {}
-T {input bias and cascode bias} 0 600 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=Mr3 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 720 0 0 {name=l29 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 20 720 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 690 0 0 {name=l31 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 20 750 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {25 nA into the input bias diode} 60 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 720 0 0 {name=Ms4 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 720 0 0 {name=l33 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 480 720 0 0 {name=l34 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 690 0 0 {name=l35 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 750 0 0 {name=l36 sig_type=std_logic lab=SB}
-T {cuts the diode while off, so the pull-down draws nothing} 520 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 920 720 0 0 {name=Mr4 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 720 0 0 {name=l37 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 940 720 0 0 {name=l38 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 940 690 0 0 {name=l39 sig_type=std_logic lab=SB}
-C {lab_pin.sym} 940 750 0 0 {name=l40 sig_type=std_logic lab=VB}
-T {regular-vt drop puts the gm1 inputs near 0.95 V, 0.71 V at ss 1.62 V 0 C, so the tail keeps 0.16 V there} 980 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 720 0 0 {name=Mpd3b W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1360 720 0 0 {name=l41 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1400 720 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1400 690 0 0 {name=l43 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 1400 750 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {held low while off so the diode charges it fast at enable} 1440 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 720 0 0 {name=Crb model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1840 690 0 0 {name=l45 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 1840 750 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {1 pF keeps the bias quiet against the coupling resistors} 1900 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 720 0 0 {name=Mr5 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2280 720 0 0 {name=l47 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 2320 720 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2320 690 0 0 {name=l49 sig_type=std_logic lab=VK}
-C {lab_pin.sym} 2320 750 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {25 nA into the cascode bias diode} 2360 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=Ms6 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 1040 0 0 {name=l51 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 20 1040 0 0 {name=l52 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1010 0 0 {name=l53 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1070 0 0 {name=l54 sig_type=std_logic lab=SK}
-T {cuts the diode while off} 60 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1040 0 0 {name=Mr6 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 1040 0 0 {name=l55 sig_type=std_logic lab=VK}
-C {lab_pin.sym} 480 1040 0 0 {name=l56 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 1010 0 0 {name=l57 sig_type=std_logic lab=SK}
-C {lab_pin.sym} 480 1070 0 0 {name=l58 sig_type=std_logic lab=VK}
-T {narrow lvt diode puts the cascode gates near 1.2 V, 0.9 V at ss 1.62 V 0 C} 520 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 1040 0 0 {name=Mpd3c W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 1040 0 0 {name=l59 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 940 1040 0 0 {name=l60 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 940 1010 0 0 {name=l61 sig_type=std_logic lab=VK}
-C {lab_pin.sym} 940 1070 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {held low while off} 980 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1040 0 0 {name=Crk model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1380 1010 0 0 {name=l63 sig_type=std_logic lab=VK}
-C {lab_pin.sym} 1380 1070 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {1 pF decoupling} 1440 1080 0 0 0.15 0.15 {}
-T {gain current input} 0 1560 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1680 0 0 {name=Mg W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 1680 0 0 {name=l79 sig_type=std_logic lab=IGAIN}
-C {lab_pin.sym} 20 1680 0 0 {name=l80 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 1650 0 0 {name=l81 sig_type=std_logic lab=IGAIN}
-C {lab_pin.sym} 20 1710 0 0 {name=l82 sig_type=std_logic lab=SG}
-T {takes i_gain, 20 nA to 1 uA} 60 1720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 1680 0 0 {name=Mpd4 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 1680 0 0 {name=l83 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 480 1680 0 0 {name=l84 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 480 1650 0 0 {name=l85 sig_type=std_logic lab=IGAIN}
-C {lab_pin.sym} 480 1710 0 0 {name=l86 sig_type=std_logic lab=VSS}
-T {power-down} 520 1720 0 0 0.15 0.15 {}
-T {power-down of the outputs} 0 3480 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3600 0 0 {name=Mpd3 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 3600 0 0 {name=l182 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 20 3600 0 0 {name=l183 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 3570 0 0 {name=l184 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 3630 0 0 {name=l185 sig_type=std_logic lab=OUTN}
-T {reference to VDD while off} 60 3640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 3600 0 0 {name=Mpd5 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 3600 0 0 {name=l186 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 480 3600 0 0 {name=l187 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 3570 0 0 {name=l188 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 480 3630 0 0 {name=l189 sig_type=std_logic lab=OUTP}
-T {output shorted to the reference while off} 520 3640 0 0 0.15 0.15 {}
-T {tail degeneration, standing mirror current} 0 4160 0 0 0.35 0.35 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1840 4280 0 0 {name=Rg L=3 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1840 4250 0 0 {name=l317 sig_type=std_logic lab=SG}
-C {lab_pin.sym} 1840 4310 0 0 {name=l318 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 4280 0 0 {name=l319 sig_type=std_logic lab=VSS}
-T {3.9 kohm under the diode lifts the tail current by exp(i R / n U_T), which cancels the fall of gm/I toward I_MAX} 1900 4320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 4600 0 0 {name=M1s W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 4600 0 0 {name=l320 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 20 4600 0 0 {name=l321 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 4570 0 0 {name=l322 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 20 4630 0 0 {name=l323 sig_type=std_logic lab=VSS}
-T {50 nA standing current keeps the mirror pole near 1 MHz at the lowest i_gain} 60 4640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 4600 0 0 {name=M2s1 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 4600 0 0 {name=l324 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 480 4600 0 0 {name=l325 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 480 4570 0 0 {name=l326 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 480 4630 0 0 {name=l327 sig_type=std_logic lab=VSS}
-T {returns the standing current} 520 4640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 4600 0 0 {name=M2s2 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 4600 0 0 {name=l328 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 940 4600 0 0 {name=l329 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 940 4570 0 0 {name=l330 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 940 4630 0 0 {name=l331 sig_type=std_logic lab=VSS}
-T {returns the gm2 mirror current} 980 4640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 4600 0 0 {name=M2s3 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1360 4600 0 0 {name=l332 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1400 4600 0 0 {name=l333 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1400 4570 0 0 {name=l334 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1400 4630 0 0 {name=l335 sig_type=std_logic lab=VSS}
-T {returns the gm2 mirror current} 1440 4640 0 0 0.15 0.15 {}
+T {gain current input} 0 1000 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=Mg W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 1120 0 0 {name=l79 sig_type=std_logic lab=IGAIN}
+C {lab_pin.sym} 20 1120 0 0 {name=l80 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1090 0 0 {name=l81 sig_type=std_logic lab=IGAIN}
+C {lab_pin.sym} 20 1150 0 0 {name=l82 sig_type=std_logic lab=SG}
+T {takes i_gain, 20 nA to 1 uA} 60 1160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 1120 0 0 {name=Mpd4 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 1120 0 0 {name=l83 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 480 1120 0 0 {name=l84 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 1090 0 0 {name=l85 sig_type=std_logic lab=IGAIN}
+C {lab_pin.sym} 480 1150 0 0 {name=l86 sig_type=std_logic lab=VSS}
+T {power-down} 520 1160 0 0 0.15 0.15 {}
+T {power-down of the outputs} 1000 1000 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1120 0 0 {name=Mpd3 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1120 0 0 {name=l182 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1020 1120 0 0 {name=l183 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 1090 0 0 {name=l184 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 1150 0 0 {name=l185 sig_type=std_logic lab=OUTN}
+T {reference to VDD while off} 1060 1160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1120 0 0 {name=Mpd5 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1440 1120 0 0 {name=l186 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1480 1120 0 0 {name=l187 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1480 1090 0 0 {name=l188 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 1480 1150 0 0 {name=l189 sig_type=std_logic lab=OUTP}
+T {output shorted to the reference while off} 1520 1160 0 0 0.15 0.15 {}
+T {tail degeneration, standing mirror current} 0 1260 0 0 0.35 0.35 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1840 1380 0 0 {name=Rg L=3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1840 1350 0 0 {name=l317 sig_type=std_logic lab=SG}
+C {lab_pin.sym} 1840 1410 0 0 {name=l318 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 1380 0 0 {name=l319 sig_type=std_logic lab=VSS}
+T {3.9 kohm under the diode lifts the tail current by exp(i R / n U_T), which cancels the fall of gm/I toward I_MAX} 1900 1420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1700 0 0 {name=M1s W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 1700 0 0 {name=l320 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 20 1700 0 0 {name=l321 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1670 0 0 {name=l322 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 20 1730 0 0 {name=l323 sig_type=std_logic lab=VSS}
+T {50 nA standing current keeps the mirror pole near 1 MHz at the lowest i_gain} 60 1740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 1700 0 0 {name=M2s1 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 1700 0 0 {name=l324 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 480 1700 0 0 {name=l325 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 1670 0 0 {name=l326 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 480 1730 0 0 {name=l327 sig_type=std_logic lab=VSS}
+T {returns the standing current} 520 1740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 1700 0 0 {name=M2s2 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 1700 0 0 {name=l328 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 940 1700 0 0 {name=l329 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 1670 0 0 {name=l330 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 940 1730 0 0 {name=l331 sig_type=std_logic lab=VSS}
+T {returns the gm2 mirror current} 980 1740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 1700 0 0 {name=M2s3 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1360 1700 0 0 {name=l332 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1400 1700 0 0 {name=l333 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 1670 0 0 {name=l334 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 1400 1730 0 0 {name=l335 sig_type=std_logic lab=VSS}
+T {returns the gm2 mirror current} 1440 1740 0 0 0.15 0.15 {}
 T {gm1: NMOS pair with lvt cascodes into a PMOS mirror, tail set by the controller} 3000 -150 0 0 0.35 0.35 {}
 N 3220 40 3580 40 {lab=VDD}
 N 3220 40 3220 70 {lab=VDD}
@@ -342,3 +254,106 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 2360 530 0 0 {name=Rb2 L=2000 model=res_hi
 C {lab_pin.sym} 2360 500 0 0 {name=l610 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 2340 530 0 0 {name=l611 sig_type=std_logic lab=VSS}
 T {matched to Rb1} 2400 480 0 0 0.15 0.15 {}
+T {bias mirror, input bias and cascode bias} 600 -150 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 100 0 0 {name=Mb W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 70 0 0 {name=l700 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 100 2 0 {name=l701 sig_type=std_logic lab=VDD}
+N 720 130 720 160 {lab=IB}
+N 680 100 680 160 {lab=IB}
+N 680 160 720 160 {lab=IB}
+N 720 160 860 160 {lab=IB}
+N 860 160 960 160 {lab=IB}
+C {lab_pin.sym} 680 160 0 0 {name=l702 sig_type=std_logic lab=IB}
+T {50 nA reference diode} 560 200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 100 0 0 {name=Mpd1 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 100 0 0 {name=l703 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 860 70 0 0 {name=l704 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860 100 2 0 {name=l705 sig_type=std_logic lab=VDD}
+N 860 130 860 160 {lab=IB}
+T {power-down: mirror gates to VDD} 760 230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 100 0 0 {name=Mb2 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 960 160 960 100 {lab=IB}
+N 960 100 980 100 {lab=IB}
+C {lab_pin.sym} 1020 70 0 0 {name=l706 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 100 2 0 {name=l707 sig_type=std_logic lab=VDD}
+T {50 nA copy into the NMOS reference} 1060 40 0 0 0.15 0.15 {}
+N 1020 130 1020 190 {lab=NB}
+N 1020 190 1020 220 {lab=NB}
+N 980 190 1020 190 {lab=NB}
+N 980 190 980 250 {lab=NB}
+N 1020 190 1160 190 {lab=NB}
+N 1160 190 1160 220 {lab=NB}
+C {lab_pin.sym} 1160 190 2 0 {name=l708 sig_type=std_logic lab=NB}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=Mnb W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 250 2 0 {name=l709 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 280 0 0 {name=l710 sig_type=std_logic lab=VSS}
+T {NMOS reference diode, the W 2 L 8 unit of every NB copy; L 8 keeps copies alike at different drain voltages} 760 320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 250 0 0 {name=Mpd2 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 250 0 0 {name=l711 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1160 250 2 0 {name=l712 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1160 280 0 0 {name=l713 sig_type=std_logic lab=VSS}
+T {power-down: NMOS gates to VSS} 1100 350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=Ms4 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 100 0 0 {name=l714 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1320 70 0 0 {name=l715 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 100 2 0 {name=l716 sig_type=std_logic lab=VDD}
+N 1320 130 1320 160 {lab=SB}
+N 1320 160 1320 190 {lab=SB}
+T {cuts the diode while off, so the pull-down draws nothing} 1360 90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 220 0 0 {name=Mr4 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 220 2 0 {name=l717 sig_type=std_logic lab=VDD}
+N 1280 220 1280 280 {lab=VB}
+N 1280 280 1320 280 {lab=VB}
+N 1320 250 1320 280 {lab=VB}
+N 1320 280 1320 340 {lab=VB}
+N 1320 280 1460 280 {lab=VB}
+N 1460 280 1560 280 {lab=VB}
+N 1460 280 1460 340 {lab=VB}
+C {lab_pin.sym} 1280 280 0 0 {name=l718 sig_type=std_logic lab=VB}
+T {regular-vt drop puts the gm1 inputs near 0.95 V, 0.71 V at ss 1.62 V 0 C, so the tail keeps 0.16 V there} 1360 200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 370 0 0 {name=Mr3 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 370 0 0 {name=l719 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1320 370 2 0 {name=l720 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 400 0 0 {name=l721 sig_type=std_logic lab=VSS}
+T {25 nA into the input bias diode} 1180 420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 370 0 0 {name=Mpd3b W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 370 0 0 {name=l722 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1460 370 2 0 {name=l723 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1460 400 0 0 {name=l724 sig_type=std_logic lab=VSS}
+T {held low while off so the diode charges it fast at enable} 1400 420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 310 0 0 {name=Crb model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1560 340 0 0 {name=l725 sig_type=std_logic lab=VSS}
+T {1 pF keeps the bias quiet against the coupling resistors} 1600 300 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 500 0 0 {name=Ms6 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 500 0 0 {name=l726 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1320 470 0 0 {name=l727 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 500 2 0 {name=l728 sig_type=std_logic lab=VDD}
+N 1320 530 1320 560 {lab=SK}
+N 1320 560 1320 590 {lab=SK}
+T {cuts the diode while off} 1360 490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 620 0 0 {name=Mr6 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1320 620 2 0 {name=l729 sig_type=std_logic lab=VDD}
+N 1280 620 1280 680 {lab=VK}
+N 1280 680 1320 680 {lab=VK}
+N 1320 650 1320 680 {lab=VK}
+N 1320 680 1320 740 {lab=VK}
+N 1320 680 1460 680 {lab=VK}
+N 1460 680 1560 680 {lab=VK}
+N 1460 680 1460 740 {lab=VK}
+C {lab_pin.sym} 1280 680 0 0 {name=l730 sig_type=std_logic lab=VK}
+T {narrow lvt diode puts the cascode gates near 1.2 V, 0.9 V at ss 1.62 V 0 C} 1360 600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 770 0 0 {name=Mr5 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 770 0 0 {name=l731 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1320 770 2 0 {name=l732 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 800 0 0 {name=l733 sig_type=std_logic lab=VSS}
+T {25 nA into the cascode bias diode} 1180 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 770 0 0 {name=Mpd3c W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 770 0 0 {name=l734 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1460 770 2 0 {name=l735 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1460 800 0 0 {name=l736 sig_type=std_logic lab=VSS}
+T {held low while off} 1400 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 710 0 0 {name=Crk model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1560 740 0 0 {name=l737 sig_type=std_logic lab=VSS}
+T {1 pF decoupling} 1600 700 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1320 160 2 0 {name=l738 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 1320 560 2 0 {name=l739 sig_type=std_logic lab=SK}
