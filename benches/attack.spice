@@ -16,7 +16,7 @@ rsrc src INP 15.9k
 
 xdut VDD 0 EN INP INN SLICE argil_rx
 
-.save v(inp) v(inn) v(xdut.vop) v(xdut.von) v(xdut.xctrl.mg) v(xdut.xctrl.ve) v(xdut.clamp)
+.save v(inp) v(inn) v(xdut.vop) v(xdut.von) v(xdut.xctrl.mg) v(xdut.xctrl.vm) v(xdut.clamp)
 .control
 set num_threads=1
 set wr_singlescale
@@ -24,7 +24,7 @@ set wr_vecnames
 tran 0.1u 3m 0 0.1u
 let vin = v(inp) - v(inn)
 let vout = v(xdut.vop) - v(xdut.von)
-let knee = v(xdut.xctrl.mg) - v(xdut.xctrl.ve)
+let knee = v(xdut.xctrl.mg) - v(xdut.xctrl.vm)
 wrdata attack_lo.dat vin vout v(xdut.xctrl.mg) knee v(xdut.clamp)
 alterparam a1=20m
 alterparam a2=40m
@@ -32,7 +32,7 @@ reset
 tran 0.1u 3m 0 0.1u
 let vin = v(inp) - v(inn)
 let vout = v(xdut.vop) - v(xdut.von)
-let knee = v(xdut.xctrl.mg) - v(xdut.xctrl.ve)
+let knee = v(xdut.xctrl.mg) - v(xdut.xctrl.vm)
 wrdata attack_hi.dat vin vout v(xdut.xctrl.mg) knee v(xdut.clamp)
 .endc
 .end

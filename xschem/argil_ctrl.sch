@@ -87,23 +87,23 @@ C {lab_pin.sym} 20 1040 0 0 {name=l46 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1010 0 0 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1070 0 0 {name=l48 sig_type=std_logic lab=VE}
 T {log of I_E, the envelope where the clamp lets go} 60 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 1040 0 0 {name=MEs W=0.5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 1040 0 0 {name=MEs W=0.6 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 1040 0 0 {name=l49 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 480 1040 0 0 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 1010 0 0 {name=l51 sig_type=std_logic lab=VE}
 C {lab_pin.sym} 480 1070 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {I_E = 25 nA} 520 1080 0 0 0.15 0.15 {}
-T {inverting amplifier, alpha = R2/R1 = 11} 0 1240 0 0 0.35 0.35 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1360 0 0 {name=R1 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {I_E about 30 nA, the clamp lets go near IENV = 28 nA} 520 1080 0 0 0.15 0.15 {}
+T {inverting amplifier, alpha = R2/R1 = 7} 0 1240 0 0 0.35 0.35 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1360 0 0 {name=R1 L=1000 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1390 0 0 {name=l53 sig_type=std_logic lab=GL}
 C {lab_pin.sym} 0 1330 0 0 {name=l54 sig_type=std_logic lab=N}
 C {lab_pin.sym} -20 1360 0 0 {name=l55 sig_type=std_logic lab=VSS}
-T {500 kohm, 60 nA at the largest log swing} 60 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 460 1360 0 0 {name=R2 L=5500 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {0.93 Mohm, the follower bias carries its current} 60 1400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 460 1360 0 0 {name=R2 L=7000 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 460 1390 0 0 {name=l56 sig_type=std_logic lab=N}
 C {lab_pin.sym} 460 1330 0 0 {name=l57 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 440 1360 0 0 {name=l58 sig_type=std_logic lab=VSS}
-T {5.5 Mohm, same width so the ratio holds over process} 520 1400 0 0 0.15 0.15 {}
+T {6.5 Mohm, same width so the ratio holds over process} 520 1400 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 920 1360 0 0 {name=Cf model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 920 1330 0 0 {name=l59 sig_type=std_logic lab=N}
 C {lab_pin.sym} 920 1390 0 0 {name=l60 sig_type=std_logic lab=OUT}
@@ -160,21 +160,21 @@ C {lab_pin.sym} 2320 1680 0 0 {name=l92 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2320 1650 0 0 {name=l93 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2320 1710 0 0 {name=l94 sig_type=std_logic lab=A2}
 T {power-down} 2360 1720 0 0 0.15 0.15 {}
-T {hard minimum of i_gain: the exponentiating gate takes the higher of OUT and VE} 0 1880 0 0 0.35 0.35 {}
+T {hard minimum of i_gain: the exponentiating gate takes the higher of OS and VM} 0 1880 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=Mkt W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 2000 0 0 {name=l95 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 20 2000 0 0 {name=l96 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1970 0 0 {name=l97 sig_type=std_logic lab=KT}
 C {lab_pin.sym} 20 2030 0 0 {name=l98 sig_type=std_logic lab=VSS}
 T {20 nA comparator tail} 60 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 2000 0 0 {name=Mka W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 2000 0 0 {name=l99 sig_type=std_logic lab=VE}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 2000 0 0 {name=Mka W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 2000 0 0 {name=l99 sig_type=std_logic lab=VM}
 C {lab_pin.sym} 480 2000 0 0 {name=l100 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 1970 0 0 {name=l101 sig_type=std_logic lab=K1}
 C {lab_pin.sym} 480 2030 0 0 {name=l102 sig_type=std_logic lab=KT}
-T {compares OUT with the knee reference} 520 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 2000 0 0 {name=Mkb W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 2000 0 0 {name=l103 sig_type=std_logic lab=OUT}
+T {lvt pair, compares the shifted OUT with the clamp gate} 520 2040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 2000 0 0 {name=Mkb W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 900 2000 0 0 {name=l103 sig_type=std_logic lab=OS}
 C {lab_pin.sym} 940 2000 0 0 {name=l104 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 1970 0 0 {name=l105 sig_type=std_logic lab=K2}
 C {lab_pin.sym} 940 2030 0 0 {name=l106 sig_type=std_logic lab=KT}
@@ -242,41 +242,125 @@ T {inverter} 60 2680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 2640 0 0 {name=Ms1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 2640 0 0 {name=l147 sig_type=std_logic lab=CLAMP}
 C {lab_pin.sym} 480 2640 0 0 {name=l148 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 2610 0 0 {name=l149 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 480 2610 0 0 {name=l149 sig_type=std_logic lab=OS}
 C {lab_pin.sym} 480 2670 0 0 {name=l150 sig_type=std_logic lab=MG}
-T {passes OUT when not clamped, gate nodes sit near 1.4 V so a PMOS switch suffices} 520 2680 0 0 0.15 0.15 {}
+T {passes OS when not clamped} 520 2680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 920 2640 0 0 {name=Ms2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 2640 0 0 {name=l151 sig_type=std_logic lab=CLB}
 C {lab_pin.sym} 940 2640 0 0 {name=l152 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 940 2610 0 0 {name=l153 sig_type=std_logic lab=VE}
+C {lab_pin.sym} 940 2610 0 0 {name=l153 sig_type=std_logic lab=VM}
 C {lab_pin.sym} 940 2670 0 0 {name=l154 sig_type=std_logic lab=MG}
-T {passes VE when clamped} 980 2680 0 0 0.15 0.15 {}
-T {exponentiating transistor} 0 2840 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2960 0 0 {name=MX W=14.6 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 2960 0 0 {name=l155 sig_type=std_logic lab=MG}
-C {lab_pin.sym} 20 2960 0 0 {name=l156 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 2930 0 0 {name=l157 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 2990 0 0 {name=l158 sig_type=std_logic lab=IGAIN}
-T {I_MAX = 1 uA at VE, short to keep the gate load small} 60 3000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 2960 0 0 {name=Mpd6 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 2960 0 0 {name=l159 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 480 2960 0 0 {name=l160 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 2930 0 0 {name=l161 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 2990 0 0 {name=l162 sig_type=std_logic lab=MG}
-T {i_gain off while powered down} 520 3000 0 0 0.15 0.15 {}
-T {estimated wire loads, removed once the block is drawn} 0 3160 0 0 0.35 0.35 {}
-C {capa.sym} 0 3280 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 0 3250 0 0 {name=l163 sig_type=std_logic lab=IENV}
-C {lab_pin.sym} 0 3310 0 0 {name=l164 sig_type=std_logic lab=VSS}
-C {capa.sym} 200 3280 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 200 3250 0 0 {name=l165 sig_type=std_logic lab=IGAIN}
-C {lab_pin.sym} 200 3310 0 0 {name=l166 sig_type=std_logic lab=VSS}
-C {capa.sym} 400 3280 0 0 {name=Cw3 m=1 value=5f}
-C {lab_pin.sym} 400 3250 0 0 {name=l167 sig_type=std_logic lab=CLAMP}
-C {lab_pin.sym} 400 3310 0 0 {name=l168 sig_type=std_logic lab=VSS}
-C {capa.sym} 600 3280 0 0 {name=Cw4 m=1 value=5f}
-C {lab_pin.sym} 600 3250 0 0 {name=l169 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 600 3310 0 0 {name=l170 sig_type=std_logic lab=VSS}
-C {capa.sym} 800 3280 0 0 {name=Cw5 m=1 value=5f}
-C {lab_pin.sym} 800 3250 0 0 {name=l171 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 800 3310 0 0 {name=l172 sig_type=std_logic lab=VSS}
+T {passes VM when clamped} 980 2680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 2640 0 0 {name=Ms1n W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1360 2640 0 0 {name=l173 sig_type=std_logic lab=CLB}
+C {lab_pin.sym} 1400 2640 0 0 {name=l174 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 2610 0 0 {name=l175 sig_type=std_logic lab=OS}
+C {lab_pin.sym} 1400 2670 0 0 {name=l176 sig_type=std_logic lab=MG}
+T {NMOS half, the gate sits at 0.5 to 1.4 V} 1440 2680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 2640 0 0 {name=Ms2n W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2640 0 0 {name=l177 sig_type=std_logic lab=CLAMP}
+C {lab_pin.sym} 1860 2640 0 0 {name=l178 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1860 2610 0 0 {name=l179 sig_type=std_logic lab=VM}
+C {lab_pin.sym} 1860 2670 0 0 {name=l180 sig_type=std_logic lab=MG}
+T {NMOS half} 1900 2680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 2640 0 0 {name=Mf W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2280 2640 0 0 {name=l181 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2320 2640 0 0 {name=l182 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 2610 0 0 {name=l183 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 2670 0 0 {name=l184 sig_type=std_logic lab=OS}
+T {lvt follower shifts OUT from the lvt log down to the regular exponentiator and leaves it room at 1.62 V} 2360 2680 0 0 0.15 0.15 {}
+T {exponentiating transistor, regular threshold, eight units} 0 2840 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2960 0 0 {name=MM W=5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 2960 0 0 {name=l185 sig_type=std_logic lab=VM}
+C {lab_pin.sym} 20 2960 0 0 {name=l186 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 2930 0 0 {name=l187 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 2990 0 0 {name=l188 sig_type=std_logic lab=VM}
+T {one unit at I_MAX / 8 gives the clamp gate} 60 3000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 2960 0 0 {name=MMs1 W=1.17 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2960 0 0 {name=l189 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 480 2960 0 0 {name=l190 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 2930 0 0 {name=l191 sig_type=std_logic lab=VM}
+C {lab_pin.sym} 480 2990 0 0 {name=l192 sig_type=std_logic lab=VSS}
+T {60 nA} 520 3000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 2960 0 0 {name=MMs2 W=1.17 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 2960 0 0 {name=l193 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 940 2960 0 0 {name=l194 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 2930 0 0 {name=l195 sig_type=std_logic lab=VM}
+C {lab_pin.sym} 940 2990 0 0 {name=l196 sig_type=std_logic lab=VSS}
+T {60 nA, so I_MAX = 1 uA} 980 3000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 2960 0 0 {name=Mfs W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1360 2960 0 0 {name=l197 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1400 2960 0 0 {name=l198 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 2930 0 0 {name=l199 sig_type=std_logic lab=OS}
+C {lab_pin.sym} 1400 2990 0 0 {name=l200 sig_type=std_logic lab=VSS}
+T {50 nA follower bias, slews the 0.8 pF gate at 60 mV/us} 1440 3000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 2960 0 0 {name=Mpd6 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2960 0 0 {name=l159 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1860 2960 0 0 {name=l160 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1860 2930 0 0 {name=l161 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1860 2990 0 0 {name=l162 sig_type=std_logic lab=MG}
+T {i_gain off while powered down} 1900 3000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 2960 0 0 {name=MX1 W=5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2280 2960 0 0 {name=l201 sig_type=std_logic lab=MG}
+C {lab_pin.sym} 2320 2960 0 0 {name=l202 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 2930 0 0 {name=l203 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 2990 0 0 {name=l204 sig_type=std_logic lab=IGAIN}
+T {W/L 5 in all: the bending law of this bin stays within 10 % from 17 nA to 1 uA} 2360 3000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3280 0 0 {name=MX2 W=5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 3280 0 0 {name=l205 sig_type=std_logic lab=MG}
+C {lab_pin.sym} 20 3280 0 0 {name=l206 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 3250 0 0 {name=l207 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 3310 0 0 {name=l208 sig_type=std_logic lab=IGAIN}
+T {unit} 60 3320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 3280 0 0 {name=MX3 W=5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 3280 0 0 {name=l209 sig_type=std_logic lab=MG}
+C {lab_pin.sym} 480 3280 0 0 {name=l210 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 3250 0 0 {name=l211 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 3310 0 0 {name=l212 sig_type=std_logic lab=IGAIN}
+T {unit} 520 3320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 920 3280 0 0 {name=MX4 W=5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 3280 0 0 {name=l213 sig_type=std_logic lab=MG}
+C {lab_pin.sym} 940 3280 0 0 {name=l214 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 940 3250 0 0 {name=l215 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 940 3310 0 0 {name=l216 sig_type=std_logic lab=IGAIN}
+T {unit} 980 3320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 3280 0 0 {name=MX5 W=5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1360 3280 0 0 {name=l217 sig_type=std_logic lab=MG}
+C {lab_pin.sym} 1400 3280 0 0 {name=l218 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 3250 0 0 {name=l219 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 3310 0 0 {name=l220 sig_type=std_logic lab=IGAIN}
+T {unit} 1440 3320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 3280 0 0 {name=MX6 W=5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 3280 0 0 {name=l221 sig_type=std_logic lab=MG}
+C {lab_pin.sym} 1860 3280 0 0 {name=l222 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1860 3250 0 0 {name=l223 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1860 3310 0 0 {name=l224 sig_type=std_logic lab=IGAIN}
+T {unit} 1900 3320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 3280 0 0 {name=MX7 W=5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2280 3280 0 0 {name=l225 sig_type=std_logic lab=MG}
+C {lab_pin.sym} 2320 3280 0 0 {name=l226 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 3250 0 0 {name=l227 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 3310 0 0 {name=l228 sig_type=std_logic lab=IGAIN}
+T {unit} 2360 3320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3600 0 0 {name=MX8 W=5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 3600 0 0 {name=l229 sig_type=std_logic lab=MG}
+C {lab_pin.sym} 20 3600 0 0 {name=l230 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 3570 0 0 {name=l231 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 3630 0 0 {name=l232 sig_type=std_logic lab=IGAIN}
+T {unit} 60 3640 0 0 0.15 0.15 {}
+T {estimated wire loads, removed once the block is drawn} 0 3800 0 0 0.35 0.35 {}
+C {capa.sym} 0 3920 0 0 {name=Cw1 m=1 value=5f}
+C {lab_pin.sym} 0 3890 0 0 {name=l163 sig_type=std_logic lab=IENV}
+C {lab_pin.sym} 0 3950 0 0 {name=l164 sig_type=std_logic lab=VSS}
+C {capa.sym} 200 3920 0 0 {name=Cw2 m=1 value=5f}
+C {lab_pin.sym} 200 3890 0 0 {name=l165 sig_type=std_logic lab=IGAIN}
+C {lab_pin.sym} 200 3950 0 0 {name=l166 sig_type=std_logic lab=VSS}
+C {capa.sym} 400 3920 0 0 {name=Cw3 m=1 value=5f}
+C {lab_pin.sym} 400 3890 0 0 {name=l167 sig_type=std_logic lab=CLAMP}
+C {lab_pin.sym} 400 3950 0 0 {name=l168 sig_type=std_logic lab=VSS}
+C {capa.sym} 600 3920 0 0 {name=Cw4 m=1 value=5f}
+C {lab_pin.sym} 600 3890 0 0 {name=l169 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 600 3950 0 0 {name=l170 sig_type=std_logic lab=VSS}
+C {capa.sym} 800 3920 0 0 {name=Cw5 m=1 value=5f}
+C {lab_pin.sym} 800 3890 0 0 {name=l171 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 800 3950 0 0 {name=l172 sig_type=std_logic lab=VSS}

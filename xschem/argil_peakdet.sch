@@ -61,141 +61,189 @@ C {lab_pin.sym} 1400 400 0 0 {name=l28 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1400 370 0 0 {name=l29 sig_type=std_logic lab=ITH}
 C {lab_pin.sym} 1400 430 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {one unit to the slicer threshold} 1440 440 0 0 0.15 0.15 {}
-T {comparator of input and held log} 0 600 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 720 0 0 {name=Mct W=0.84 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 720 0 0 {name=l31 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 20 720 0 0 {name=l32 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 690 0 0 {name=l33 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 750 0 0 {name=l34 sig_type=std_logic lab=CT}
-T {20 nA tail} 60 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 720 0 0 {name=Mca W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 720 0 0 {name=l35 sig_type=std_logic lab=VC}
-C {lab_pin.sym} 480 720 0 0 {name=l36 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 480 690 0 0 {name=l37 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 480 750 0 0 {name=l38 sig_type=std_logic lab=XD}
-T {lvt pair works at 0.45 V inputs} 520 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 720 0 0 {name=Mcb W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 900 720 0 0 {name=l39 sig_type=std_logic lab=IIN}
-C {lab_pin.sym} 940 720 0 0 {name=l40 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 940 690 0 0 {name=l41 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 940 750 0 0 {name=l42 sig_type=std_logic lab=X}
-T {matched to XMca} 980 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 720 0 0 {name=Mcc W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1360 720 0 0 {name=l43 sig_type=std_logic lab=XD}
-C {lab_pin.sym} 1400 720 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1400 690 0 0 {name=l45 sig_type=std_logic lab=XD}
-C {lab_pin.sym} 1400 750 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {mirror diode} 1440 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 720 0 0 {name=Mcd W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 720 0 0 {name=l47 sig_type=std_logic lab=XD}
-C {lab_pin.sym} 1860 720 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1860 690 0 0 {name=l49 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1860 750 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {mirror output} 1900 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 720 0 0 {name=Mm1 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2280 720 0 0 {name=l51 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 2320 720 0 0 {name=l52 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2320 690 0 0 {name=l53 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2320 750 0 0 {name=l54 sig_type=std_logic lab=VMID}
-T {replica of the mirror level} 2360 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=Mm2 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 1040 0 0 {name=l55 sig_type=std_logic lab=VMID}
-C {lab_pin.sym} 20 1040 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 1010 0 0 {name=l57 sig_type=std_logic lab=VMID}
-C {lab_pin.sym} 20 1070 0 0 {name=l58 sig_type=std_logic lab=VSS}
-T {gives the steering pair its balance point} 60 1080 0 0 0.15 0.15 {}
-T {attack current, steered into the hold cap or dumped} 0 1240 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1360 0 0 {name=Ma1 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 1360 0 0 {name=l59 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 20 1360 0 0 {name=l60 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1330 0 0 {name=l61 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1390 0 0 {name=l62 sig_type=std_logic lab=S}
-T {2 nA attack unit, tau_a about 200 us on 10 pF} 60 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1360 0 0 {name=Ma2 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 1360 0 0 {name=l63 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 480 1360 0 0 {name=l64 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 1330 0 0 {name=l65 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 1390 0 0 {name=l66 sig_type=std_logic lab=SB}
-T {boost unit} 520 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1360 0 0 {name=Ma4 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 900 1360 0 0 {name=l67 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 940 1360 0 0 {name=l68 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 940 1330 0 0 {name=l69 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 940 1390 0 0 {name=l70 sig_type=std_logic lab=SB}
-T {boost unit} 980 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 1360 0 0 {name=Ma5 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1360 1360 0 0 {name=l71 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 1400 1360 0 0 {name=l72 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1400 1330 0 0 {name=l73 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1400 1390 0 0 {name=l74 sig_type=std_logic lab=SB}
-T {boost unit} 1440 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 1360 0 0 {name=Ma6 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 1360 0 0 {name=l75 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 1860 1360 0 0 {name=l76 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1860 1330 0 0 {name=l77 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1860 1390 0 0 {name=l78 sig_type=std_logic lab=SB}
-T {boost unit} 1900 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1360 0 0 {name=Ma7 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2280 1360 0 0 {name=l79 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 2320 1360 0 0 {name=l80 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2320 1330 0 0 {name=l81 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2320 1390 0 0 {name=l82 sig_type=std_logic lab=SB}
-T {boost unit} 2360 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1680 0 0 {name=Ma8 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 1680 0 0 {name=l83 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 20 1680 0 0 {name=l84 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1650 0 0 {name=l85 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1710 0 0 {name=l86 sig_type=std_logic lab=SB}
-T {boost unit} 60 1720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1680 0 0 {name=Ma9 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 1680 0 0 {name=l87 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 480 1680 0 0 {name=l88 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 1650 0 0 {name=l89 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 1710 0 0 {name=l90 sig_type=std_logic lab=SB}
-T {seventh boost unit, eight times in all} 520 1720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 920 1680 0 0 {name=Ma3 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 1680 0 0 {name=l91 sig_type=std_logic lab=CLAMPB}
-C {lab_pin.sym} 940 1680 0 0 {name=l92 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 940 1650 0 0 {name=l93 sig_type=std_logic lab=SB}
-C {lab_pin.sym} 940 1710 0 0 {name=l94 sig_type=std_logic lab=SC}
-T {boost only while the gain is clamped} 980 1720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 1680 0 0 {name=Ma3b W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1360 1680 0 0 {name=l95 sig_type=std_logic lab=KZ}
-C {lab_pin.sym} 1400 1680 0 0 {name=l96 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1400 1650 0 0 {name=l97 sig_type=std_logic lab=SC}
-C {lab_pin.sym} 1400 1710 0 0 {name=l98 sig_type=std_logic lab=S}
-T {and only below the knee reference} 1440 1720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1840 1680 0 0 {name=Mrs W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1680 0 0 {name=l99 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 1860 1680 0 0 {name=l100 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1860 1650 0 0 {name=l101 sig_type=std_logic lab=S}
-C {lab_pin.sym} 1860 1710 0 0 {name=l102 sig_type=std_logic lab=S2}
-T {no attack during the start-up hold} 1900 1720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1680 0 0 {name=Mch W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2280 1680 0 0 {name=l103 sig_type=std_logic lab=X}
-C {lab_pin.sym} 2320 1680 0 0 {name=l104 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2320 1650 0 0 {name=l105 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 2320 1710 0 0 {name=l106 sig_type=std_logic lab=VC}
-T {steers into the hold cap while the input log is higher} 2360 1720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=Mdu W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 2000 0 0 {name=l107 sig_type=std_logic lab=VMID}
-C {lab_pin.sym} 20 2000 0 0 {name=l108 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1970 0 0 {name=l109 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 20 2030 0 0 {name=l110 sig_type=std_logic lab=VSS}
-T {otherwise dumps it} 60 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 2000 0 0 {name=Mci1 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 2000 0 0 {name=l111 sig_type=std_logic lab=CLAMP}
-C {lab_pin.sym} 480 2000 0 0 {name=l112 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 480 1970 0 0 {name=l113 sig_type=std_logic lab=CLAMPB}
-C {lab_pin.sym} 480 2030 0 0 {name=l114 sig_type=std_logic lab=VSS}
-T {inverter} 520 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 920 2000 0 0 {name=Mci2 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 2000 0 0 {name=l115 sig_type=std_logic lab=CLAMP}
-C {lab_pin.sym} 940 2000 0 0 {name=l116 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 940 1970 0 0 {name=l117 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 940 2030 0 0 {name=l118 sig_type=std_logic lab=CLAMPB}
-T {inverter} 980 2040 0 0 0.15 0.15 {}
-T {release, about 30 pA} 0 2200 0 0 0.35 0.35 {}
+T {proportional attack: the pair's gates sit at the input log and the held log} 0 600 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 720 0 0 {name=Mn1 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -20 720 0 0 {name=l301 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 20 720 0 0 {name=l302 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 690 0 0 {name=l303 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 750 0 0 {name=l304 sig_type=std_logic lab=NI}
+T {13 nA, the unit I_1 of the attack} 60 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 720 0 0 {name=Mn2 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 720 0 0 {name=l305 sig_type=std_logic lab=NI}
+C {lab_pin.sym} 480 720 0 0 {name=l306 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 690 0 0 {name=l307 sig_type=std_logic lab=NI}
+C {lab_pin.sym} 480 750 0 0 {name=l308 sig_type=std_logic lab=VSS}
+T {NMOS unit diode, matched to both sinks} 520 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 720 0 0 {name=Mn3 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 720 0 0 {name=l309 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 940 720 0 0 {name=l310 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 690 0 0 {name=l311 sig_type=std_logic lab=NI}
+C {lab_pin.sym} 940 750 0 0 {name=l312 sig_type=std_logic lab=VSS}
+T {power-down} 980 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 720 0 0 {name=Mft1 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1360 720 0 0 {name=l313 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 1400 720 0 0 {name=l314 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 690 0 0 {name=l315 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 750 0 0 {name=l316 sig_type=std_logic lab=A}
+T {tail unit, four give the pair room up to i_in = 3 i_env} 1440 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 720 0 0 {name=Mft2 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 720 0 0 {name=l317 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 1860 720 0 0 {name=l318 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1860 690 0 0 {name=l319 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1860 750 0 0 {name=l320 sig_type=std_logic lab=A}
+T {tail unit} 1900 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 720 0 0 {name=Mft3 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2280 720 0 0 {name=l321 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 2320 720 0 0 {name=l322 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 690 0 0 {name=l323 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 750 0 0 {name=l324 sig_type=std_logic lab=A}
+T {tail unit} 2360 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=Mft4 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -20 1040 0 0 {name=l325 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 20 1040 0 0 {name=l326 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1010 0 0 {name=l327 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1070 0 0 {name=l328 sig_type=std_logic lab=A}
+T {tail unit} 60 1080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1040 0 0 {name=Mfa W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 1040 0 0 {name=l329 sig_type=std_logic lab=IIN}
+C {lab_pin.sym} 480 1040 0 0 {name=l330 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 1010 0 0 {name=l331 sig_type=std_logic lab=A}
+C {lab_pin.sym} 480 1070 0 0 {name=l332 sig_type=std_logic lab=B}
+T {held at I_1 by the follower loop, so A follows the input log} 520 1080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1040 0 0 {name=Mfb W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 900 1040 0 0 {name=l333 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 940 1040 0 0 {name=l334 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 940 1010 0 0 {name=l335 sig_type=std_logic lab=A}
+C {lab_pin.sym} 940 1070 0 0 {name=l336 sig_type=std_logic lab=D}
+T {matched to XMfa, carries I_1 i_in / i_env} 980 1080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 1040 0 0 {name=Mfs W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1360 1040 0 0 {name=l337 sig_type=std_logic lab=NI}
+C {lab_pin.sym} 1400 1040 0 0 {name=l338 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 1010 0 0 {name=l339 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1400 1070 0 0 {name=l340 sig_type=std_logic lab=VSS}
+T {I_1 sink} 1440 1080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 1040 0 0 {name=Mff W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1040 0 0 {name=l341 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1860 1040 0 0 {name=l342 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1860 1010 0 0 {name=l343 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1860 1070 0 0 {name=l344 sig_type=std_logic lab=VSS}
+T {shunt of the flipped follower, takes the tail current the pair leaves} 1900 1080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1040 0 0 {name=Mfo W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2280 1040 0 0 {name=l345 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2320 1040 0 0 {name=l346 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 1010 0 0 {name=l347 sig_type=std_logic lab=B}
+C {lab_pin.sym} 2320 1070 0 0 {name=l348 sig_type=std_logic lab=VSS}
+T {power-down} 2360 1080 0 0 0.15 0.15 {}
+T {excess over I_1, rectified and mirrored into the hold} 0 1240 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1360 0 0 {name=Mds W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 1360 0 0 {name=l349 sig_type=std_logic lab=NI}
+C {lab_pin.sym} 20 1360 0 0 {name=l350 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1330 0 0 {name=l351 sig_type=std_logic lab=D}
+C {lab_pin.sym} 20 1390 0 0 {name=l352 sig_type=std_logic lab=VSS}
+T {I_1 sink matched to XMfs, so only the excess reaches the diode} 60 1400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 1360 0 0 {name=Mdr W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 1360 0 0 {name=l353 sig_type=std_logic lab=D}
+C {lab_pin.sym} 480 1360 0 0 {name=l354 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 1330 0 0 {name=l355 sig_type=std_logic lab=D}
+C {lab_pin.sym} 480 1390 0 0 {name=l356 sig_type=std_logic lab=VSS}
+T {small diode, keeps the swing of D quick at nA} 520 1400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 1360 0 0 {name=Mdo W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 1360 0 0 {name=l357 sig_type=std_logic lab=D}
+C {lab_pin.sym} 940 1360 0 0 {name=l358 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 1330 0 0 {name=l359 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 940 1390 0 0 {name=l360 sig_type=std_logic lab=VSS}
+T {mirror output} 980 1400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 1360 0 0 {name=Mq1 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1360 1360 0 0 {name=l361 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1400 1360 0 0 {name=l362 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 1330 0 0 {name=l363 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 1390 0 0 {name=l364 sig_type=std_logic lab=Q}
+T {diode unit, four of them: I_A = I_1 / 4} 1440 1400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 1360 0 0 {name=Mq2 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1360 0 0 {name=l365 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1860 1360 0 0 {name=l366 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1860 1330 0 0 {name=l367 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1860 1390 0 0 {name=l368 sig_type=std_logic lab=Q}
+T {diode unit} 1900 1400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1360 0 0 {name=Mq3 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2280 1360 0 0 {name=l369 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2320 1360 0 0 {name=l370 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 1330 0 0 {name=l371 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 1390 0 0 {name=l372 sig_type=std_logic lab=Q}
+T {diode unit} 2360 1400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1680 0 0 {name=Mq4 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 1680 0 0 {name=l373 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 20 1680 0 0 {name=l374 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1650 0 0 {name=l375 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1710 0 0 {name=l376 sig_type=std_logic lab=Q}
+T {diode unit} 60 1720 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 1680 0 0 {name=Mo1 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 1680 0 0 {name=l377 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 480 1680 0 0 {name=l378 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 1650 0 0 {name=l379 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 1710 0 0 {name=l380 sig_type=std_logic lab=S}
+T {output unit, tau_a = C n U_T / I_A near 130 us} 520 1720 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 920 1680 0 0 {name=Mo2 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 1680 0 0 {name=l381 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 940 1680 0 0 {name=l382 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 940 1650 0 0 {name=l383 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 940 1710 0 0 {name=l384 sig_type=std_logic lab=SB}
+T {boost unit} 980 1720 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 1680 0 0 {name=Mo3 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1360 1680 0 0 {name=l385 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1400 1680 0 0 {name=l386 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 1650 0 0 {name=l387 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 1710 0 0 {name=l388 sig_type=std_logic lab=SB}
+T {boost unit} 1440 1720 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 1680 0 0 {name=Mo4 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1680 0 0 {name=l389 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1860 1680 0 0 {name=l390 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1860 1650 0 0 {name=l391 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1860 1710 0 0 {name=l392 sig_type=std_logic lab=SB}
+T {boost unit} 1900 1720 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1680 0 0 {name=Mo5 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2280 1680 0 0 {name=l393 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2320 1680 0 0 {name=l394 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 1650 0 0 {name=l395 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 1710 0 0 {name=l396 sig_type=std_logic lab=SB}
+T {boost unit} 2360 1720 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=Mo6 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 2000 0 0 {name=l397 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 20 2000 0 0 {name=l398 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1970 0 0 {name=l399 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 2030 0 0 {name=l400 sig_type=std_logic lab=SB}
+T {boost unit} 60 2040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 2000 0 0 {name=Mo7 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2000 0 0 {name=l401 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 480 2000 0 0 {name=l402 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 1970 0 0 {name=l403 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 2030 0 0 {name=l404 sig_type=std_logic lab=SB}
+T {boost unit} 520 2040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 920 2000 0 0 {name=Mo8 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 2000 0 0 {name=l405 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 940 2000 0 0 {name=l406 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 940 1970 0 0 {name=l407 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 940 2030 0 0 {name=l408 sig_type=std_logic lab=SB}
+T {seventh boost unit, eight times in all} 980 2040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 2000 0 0 {name=Ma3 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1360 2000 0 0 {name=l409 sig_type=std_logic lab=CLAMPB}
+C {lab_pin.sym} 1400 2000 0 0 {name=l410 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 1970 0 0 {name=l411 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 1400 2030 0 0 {name=l412 sig_type=std_logic lab=SC}
+T {boost only while the gain is clamped} 1440 2040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 2000 0 0 {name=Ma3b W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2000 0 0 {name=l413 sig_type=std_logic lab=KZ}
+C {lab_pin.sym} 1860 2000 0 0 {name=l414 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1860 1970 0 0 {name=l415 sig_type=std_logic lab=SC}
+C {lab_pin.sym} 1860 2030 0 0 {name=l416 sig_type=std_logic lab=S}
+T {and only below the knee reference} 1900 2040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 2000 0 0 {name=Mrs W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2280 2000 0 0 {name=l417 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 2320 2000 0 0 {name=l418 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 1970 0 0 {name=l419 sig_type=std_logic lab=S}
+C {lab_pin.sym} 2320 2030 0 0 {name=l420 sig_type=std_logic lab=VC}
+T {no attack during the start-up hold, long so the switches leak little into the hold} 2360 2040 0 0 0.15 0.15 {}
+T {release, about 40 pA} 0 2200 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2320 0 0 {name=Mr1 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 2320 0 0 {name=l119 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 2320 0 0 {name=l120 sig_type=std_logic lab=VDD}
@@ -207,19 +255,31 @@ C {lab_pin.sym} 440 2320 0 0 {name=l123 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 480 2320 0 0 {name=l124 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 2290 0 0 {name=l125 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 480 2350 0 0 {name=l126 sig_type=std_logic lab=VSS}
-T {wide diode} 520 2360 0 0 0.15 0.15 {}
+T {diode unit} 520 2360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 2320 0 0 {name=Mr3 W=0.42 L=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 2320 0 0 {name=l127 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 940 2320 0 0 {name=l128 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 2290 0 0 {name=l129 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 940 2350 0 0 {name=l130 sig_type=std_logic lab=VSS}
-T {1:86 gives 35 pA, tau_r near 10 ms} 980 2360 0 0 0.15 0.15 {}
+T {long sink, 1:260 of the diode current} 980 2360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 2320 0 0 {name=Mpd2 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1360 2320 0 0 {name=l131 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1400 2320 0 0 {name=l132 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1400 2290 0 0 {name=l133 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 1400 2350 0 0 {name=l134 sig_type=std_logic lab=VSS}
 T {power-down} 1440 2360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 2320 0 0 {name=Mr2b W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2320 0 0 {name=l421 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 1860 2320 0 0 {name=l422 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1860 2290 0 0 {name=l423 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 1860 2350 0 0 {name=l424 sig_type=std_logic lab=VSS}
+T {diode unit} 1900 2360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 2320 0 0 {name=Mr2c W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2280 2320 0 0 {name=l425 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 2320 2320 0 0 {name=l426 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 2290 0 0 {name=l427 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 2320 2350 0 0 {name=l428 sig_type=std_logic lab=VSS}
+T {third unit, sets tau_r near 9 ms} 2360 2360 0 0 0.15 0.15 {}
 T {start-up hold at the preset level until the timer runs out} 0 2520 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2640 0 0 {name=Mt1 W=0.42 L=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 2640 0 0 {name=l135 sig_type=std_logic lab=IB}
@@ -261,12 +321,12 @@ C {lab_pin.sym} 20 2960 0 0 {name=l158 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 2930 0 0 {name=l159 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 2990 0 0 {name=l160 sig_type=std_logic lab=RSTB}
 T {inverter} 60 3000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 2960 0 0 {name=Mp1 W=0.42 L=3.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 2960 0 0 {name=Mp1 W=0.42 L=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 2960 0 0 {name=l161 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 480 2960 0 0 {name=l162 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 2930 0 0 {name=l163 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 2990 0 0 {name=l164 sig_type=std_logic lab=GF}
-T {11 nA preset level, just under the knee} 520 3000 0 0 0.15 0.15 {}
+T {4.6 nA preset level, under the knee at every corner: the preset scales with IB, the knee does not} 520 3000 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 2960 0 0 {name=Mp2 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 2960 0 0 {name=l165 sig_type=std_logic lab=VP}
 C {lab_pin.sym} 940 2960 0 0 {name=l166 sig_type=std_logic lab=VSS}
@@ -358,6 +418,18 @@ C {lab_pin.sym} 1400 3920 0 0 {name=l222 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1400 3890 0 0 {name=l223 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1400 3950 0 0 {name=l224 sig_type=std_logic lab=KZ}
 T {boost off while powered down} 1440 3960 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 3920 0 0 {name=Mci1 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 3920 0 0 {name=l111 sig_type=std_logic lab=CLAMP}
+C {lab_pin.sym} 1860 3920 0 0 {name=l112 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1860 3890 0 0 {name=l113 sig_type=std_logic lab=CLAMPB}
+C {lab_pin.sym} 1860 3950 0 0 {name=l114 sig_type=std_logic lab=VSS}
+T {inverter} 1900 3960 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 3920 0 0 {name=Mci2 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2280 3920 0 0 {name=l115 sig_type=std_logic lab=CLAMP}
+C {lab_pin.sym} 2320 3920 0 0 {name=l116 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 3890 0 0 {name=l117 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 3950 0 0 {name=l118 sig_type=std_logic lab=CLAMPB}
+T {inverter} 2360 3960 0 0 0.15 0.15 {}
 T {estimated wire loads, removed once the block is drawn} 0 4120 0 0 0.35 0.35 {}
 C {capa.sym} 0 4240 0 0 {name=Cw1 m=1 value=5f}
 C {lab_pin.sym} 0 4210 0 0 {name=l225 sig_type=std_logic lab=IIN}
