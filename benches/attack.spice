@@ -17,7 +17,7 @@ rsrc src INP 15.9k
 
 xdut VDD 0 EN INP INN SLICE argil_rx
 
-.save v(inp) v(inn) v(xdut.vop) v(xdut.von) v(xdut.xctrl.mg) v(xdut.xctrl.ve) v(xdut.clamp)
+.save v(inp) v(inn) v(xdut.vop) v(xdut.von) v(xdut.xctrl.mg) v(xdut.xctrl.vm) v(xdut.clamp)
 .control
 set num_threads=1
 set wr_singlescale
@@ -31,7 +31,7 @@ foreach phase 0 2.5 5 7.5
   tran 0.1u 3m 0 0.1u
   let vin = v(inp) - v(inn)
   let vout = v(xdut.vop) - v(xdut.von)
-  let knee = v(xdut.xctrl.mg) - v(xdut.xctrl.ve)
+  let knee = v(xdut.xctrl.mg) - v(xdut.xctrl.vm)
   wrdata attack_lo_{$phase}.dat vin vout v(xdut.xctrl.mg) knee v(xdut.clamp)
   alterparam a1=20m
   alterparam a2=40m
@@ -39,7 +39,7 @@ foreach phase 0 2.5 5 7.5
   tran 0.1u 3m 0 0.1u
   let vin = v(inp) - v(inn)
   let vout = v(xdut.vop) - v(xdut.von)
-  let knee = v(xdut.xctrl.mg) - v(xdut.xctrl.ve)
+  let knee = v(xdut.xctrl.mg) - v(xdut.xctrl.vm)
   wrdata attack_hi_{$phase}.dat vin vout v(xdut.xctrl.mg) knee v(xdut.clamp)
 end
 .endc
