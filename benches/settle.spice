@@ -19,7 +19,7 @@ ccoil INP INN 1n
 
 xdut VDD 0 EN INP INN SLICE argil_rx
 
-.save v(slice) v(inp) v(inn) v(xdut.clamp) v(xdut.xpk.vc) v(xdut.ipk) v(xdut.xvga.g1p) v(xdut.xvga.g1n)
+.save @m.xdut.xpk.xmot.msky130_fd_pr__nfet_01v8[id] v(slice) v(inp) v(inn) v(xdut.clamp) v(xdut.xpk.vc) v(xdut.ipk) v(xdut.xvga.g1p) v(xdut.xvga.g1n)
 .control
 set num_threads=1
 set wr_singlescale
@@ -27,10 +27,12 @@ set wr_vecnames
 tran 0.2u 1.5m 0 0.2u
 let vin = v(inp) - v(inn)
 meas tran in_peak max vin from=1.3m to=1.37m
-wrdata settle_alternating.dat v(slice) v(xdut.clamp) v(xdut.xpk.vc) v(xdut.ipk) v(xdut.xvga.g1p) v(xdut.xvga.g1n)
+let held = @m.xdut.xpk.xmot.msky130_fd_pr__nfet_01v8[id]
+wrdata settle_alternating.dat held v(slice) v(xdut.clamp) v(xdut.xpk.vc) v(xdut.ipk) v(xdut.xvga.g1p) v(xdut.xvga.g1n)
 alterparam long=1
 reset
 tran 0.2u 1.5m 0 0.2u
-wrdata settle_long_first.dat v(slice) v(xdut.clamp) v(xdut.xpk.vc) v(xdut.ipk) v(xdut.xvga.g1p) v(xdut.xvga.g1n)
+let held = @m.xdut.xpk.xmot.msky130_fd_pr__nfet_01v8[id]
+wrdata settle_long_first.dat held v(slice) v(xdut.clamp) v(xdut.xpk.vc) v(xdut.ipk) v(xdut.xvga.g1p) v(xdut.xvga.g1n)
 .endc
 .end

@@ -49,6 +49,12 @@ foreach run {alternating long_first} {
         if {$k == 4} break
     }
 
+    # held value at 150 us over its value at the same chip phase ten chips later
+    set held [meas::column $table held]
+    set early [meas::mean $t $held 148e-6 152e-6]
+    set late [meas::mean $t $held 1398e-6 1402e-6]
+    puts [format "held_150us_ratio = %.4f" [expr {$early / $late}]]
+
     # vga input differential after coupling settles
     set diff [lmap a [meas::column $table v(xdut.xvga.g1p)] b [meas::column $table v(xdut.xvga.g1n)] {expr {$a - $b}}]
     puts [format "vga_in_100us_mv = %.3f" [expr {[meas::mean $t $diff 90e-6 110e-6] * 1e3}]]

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Failures met while building the first transistor-level receiver, each with its cause and the fix that is now in the schematics. Figures are from ngspice runs at tt, 1.8 V, 27 C unless a corner is named.
+Failures met while building the receiver, each with its cause and the fix that is now in the schematics. Figures are from ngspice runs at tt, 1.8 V, 27 C unless a corner is named.
 
 Preamp
 ------
@@ -36,6 +36,18 @@ Offset current beyond the range of gm2
 Offset of the output high-pass
    The gm-C resistor of the output high-pass, a 5 nA OTA with L = 2 um devices, had 2 mV of systematic offset from drain-induced barrier lowering, so the rectifier saw an asymmetric carrier. Its devices are now L = 8 um.
 
+Resistor body capacitance on the output
+   With the output high-pass removed, gm2's input device had its drain on OUTP, so the end capacitance of its 10 Mohm degeneration resistor (about 0.6 pF) loaded the output and put the pole near 50 kHz. Gm2's output is now taken from its reference side through a mirror, and its input device drains to VDD.
+
+Gain law bent near I_MAX
+   The pair's gm over current falls about 10 % from 20 nA to 1 uA and the tail copy sags with its drain voltage, which gave 0.93 dB of gain per dB of i_gain near I_MAX. Tying the body to the source or widening the pair did not help. A 3.9 kohm resistor under the tail diode adds a boost that grows with current and cancels the bend, and a 50 nA standing current through the mirror diode removes the rise at low i_gain. The law is now 0.96 to 0.99 dB per dB at every corner.
+
+Mirror too narrow at ss_cold
+   A W = 1, L = 10 um output mirror put OUTN at 0.58 V at ss, 1.62 V, 0 C and crushed the pair's tail, so the slope fell to 0.56. The mirror is now W = 4, L = 10 um.
+
+Output wiring of the drawn VGA
+   Full-width output tracks gave 252 fF on the output node and a 68 kHz pole in the extracted netlist. The output devices are now clustered, gm2's gates reach the middle track bundle, and gm2's resistor is shorter, which gives 136 to 146 fF and a 128 to 174 kHz pole.
+
 Peak detector
 -------------
 
@@ -51,6 +63,18 @@ Boosted attack carried past the knee
 Model bin with a negative Pclm at ss
    Three W = 0.42, L = 20 um devices of the peak detector fall in a bin whose Pclm is negative at ss, and ngspice stopped with a fatal parameter check at both ss corners, so no bench with the detector ran there. They are now L = 18 um, which no longer trips the check.
 
+Proportional attack with a PMOS regulator
+   The first proportional attack held the input-side device of the ratio pair with a follower regulated by a PMOS. Its node sat above the pair's common source, the input device went into triode, and the held value came out about 1.5 times the crest. The follower is now an NMOS shunt with a PMOS tail.
+
+Release current three times too large
+   The release mirror gave 127 pA and a release time constant of 3.3 ms. Three diode units now set about 50 pA, for 8.9 ms at tt and 5.7 ms at ff_hot.
+
+Preset that followed the bias current
+   The preset level grew with the bias current, so at ff_hot the hold started above the knee and the loop ignored the 1 to 2 mV step. The preset source is now L = 9 um, which sets 4.6 nA.
+
+Averaging a current through a 0 V source
+   The current through a 0 V source rings from step to step in an ngspice transient. Taking its absolute value before averaging showed 150 to 200 pA of false leakage on the hold node, so the block bench averages first.
+
 Controller
 ----------
 
@@ -59,6 +83,15 @@ Oscillation with no envelope
 
 Comparator stage too weak for an inverter
    The 5T comparators in the controller and the slicer could not pull their outputs past an inverter's threshold because of their input common mode. A second gain stage, a single transistor with a current-source load, now follows each of them.
+
+Exponentiator out of weak inversion
+   The lvt PMOS of W = 14.6, L = 1 um needed 5.0 mV of gate per dB at 19 nA and 7.3 mV per dB at 1 uA, so the loop gain at 1 mV was about 30 % below that at 20 mV. A wide regular-threshold PMOS (W/L = 80) still bent by 18 % in this model. Eight units of W = 5, L = 8 um (W/L = 5 in all) keep the gate slope within 10 % of its mean from I_MAX / 60 to I_MAX at every corner, with 0.09 % leakage at zero gate drive at ff_hot.
+
+Regular-threshold log device without headroom
+   With a regular-threshold log device and a follower, the IENV node went to 0 V at ss_cold. The log device stays lvt, and an lvt NMOS follower with its own clamp reference (one exponentiator unit carrying I_MAX / 8) reaches the regular-threshold exponentiator.
+
+Follower at its rail at ss_hot
+   A regular-threshold NMOS follower left the op-amp at its output rail at ss_hot, and the slope deviation read 13 %. The follower is lvt, and R1 and R2 were doubled so that the follower's bias no longer limits the output range.
 
 Rectifier
 ---------
