@@ -37,16 +37,16 @@ C {lab_pin.sym} 1400 50 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1400 110 0 0 {name=l16 sig_type=std_logic lab=IB}
 T {power-down} 1440 120 0 0 0.15 0.15 {}
 T {signal filter} 0 280 0 0 0.35 0.35 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 400 0 0 {name=Rs L=4000 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 400 0 0 {name=Rs L=8000 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 430 0 0 {name=l17 sig_type=std_logic lab=ISIG}
 C {lab_pin.sym} 0 370 0 0 {name=l18 sig_type=std_logic lab=VR}
 C {lab_pin.sym} -20 400 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {4 Mohm turns 15 nA of rectified current into 60 mV} 60 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 400 0 0 {name=Cs model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
+T {7.4 Mohm turns 17 nA of rectified mean into 125 mV, against the comparator offset} 60 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 400 0 0 {name=Cs model=cap_mim_m3_1 W=27.6 L=27.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 460 370 0 0 {name=l20 sig_type=std_logic lab=ISIG}
 C {lab_pin.sym} 460 430 0 0 {name=l21 sig_type=std_logic lab=VR}
-T {3 pF gives tau 12 us, passes 125 us chips, takes the 200 kHz ripple to 10 %} 520 440 0 0 0.15 0.15 {}
-T {threshold: 2/8 of the held peak, plus 1/8 while SLICE is low} 0 600 0 0 0.35 0.35 {}
+T {1.5 pF gives tau 11 us, passes 125 us chips, takes the 200 kHz ripple to 10 %} 520 440 0 0 0.15 0.15 {}
+T {threshold: 4/8 of the held peak, plus 1/8 while SLICE is low, plus a floor; near half the on-level for a peak over mean of 1.7 and a held fraction of 0.85} 0 600 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 720 0 0 {name=Mt W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 720 0 0 {name=l22 sig_type=std_logic lab=ITH}
 C {lab_pin.sym} 20 720 0 0 {name=l23 sig_type=std_logic lab=VDD}
@@ -106,34 +106,53 @@ C {lab_pin.sym} 1360 1040 0 0 {name=l58 sig_type=std_logic lab=ITH}
 C {lab_pin.sym} 1400 1040 0 0 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1400 1010 0 0 {name=l60 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1400 1070 0 0 {name=l61 sig_type=std_logic lab=TH}
-T {threshold unit, on-level ratio set in the chain} 1440 1080 0 0 0.15 0.15 {}
+T {threshold unit 1 of 4} 1440 1080 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 1040 0 0 {name=Mt1b W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 1040 0 0 {name=l62 sig_type=std_logic lab=ITH}
 C {lab_pin.sym} 1860 1040 0 0 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1860 1010 0 0 {name=l64 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1860 1070 0 0 {name=l65 sig_type=std_logic lab=TH}
-T {second threshold unit} 1900 1080 0 0 0.15 0.15 {}
+T {threshold unit 2 of 4} 1900 1080 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1040 0 0 {name=Mt2 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2280 1040 0 0 {name=l66 sig_type=std_logic lab=ITH}
 C {lab_pin.sym} 2320 1040 0 0 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2320 1010 0 0 {name=l68 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2320 1070 0 0 {name=l69 sig_type=std_logic lab=TH2}
-T {hysteresis unit, about 10 % of the on-level either side} 2360 1080 0 0 0.15 0.15 {}
+T {hysteresis unit, about 9 % of the on-level} 2360 1080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=Mt1c W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -20 1200 0 0 {name=lMt1cg sig_type=std_logic lab=ITH}
+C {lab_pin.sym} 20 1200 0 0 {name=lMt1cb sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1170 0 0 {name=lMt1cs sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1230 0 0 {name=lMt1cd sig_type=std_logic lab=TH}
+T {threshold unit 3 of 4} 60 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1200 0 0 {name=Mt1d W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 1200 0 0 {name=lMt1dg sig_type=std_logic lab=ITH}
+C {lab_pin.sym} 480 1200 0 0 {name=lMt1db sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 1170 0 0 {name=lMt1ds sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 1230 0 0 {name=lMt1dd sig_type=std_logic lab=TH}
+T {threshold unit 4 of 4} 520 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 1200 0 0 {name=Mfl W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1360 1200 0 0 {name=lMflg sig_type=std_logic lab=IB}
+C {lab_pin.sym} 1400 1200 0 0 {name=lMflb sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 1170 0 0 {name=lMfls sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 1230 0 0 {name=lMfld sig_type=std_logic lab=TH}
+T {floor, about 2.5 nA from the 50 nA diode;} 1440 1240 0 0 0.15 0.15 {}
+T {under the on-level at 0.5 mV, over the rectified noise} 1440 1255 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1360 0 0 {name=Mt3 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1360 0 0 {name=l70 sig_type=std_logic lab=SLICE}
 C {lab_pin.sym} 20 1360 0 0 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1330 0 0 {name=l72 sig_type=std_logic lab=TH2}
 C {lab_pin.sym} 20 1390 0 0 {name=l73 sig_type=std_logic lab=TH}
 T {hysteresis switched in while SLICE is low} 60 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 460 1360 0 0 {name=Rt L=4000 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 460 1360 0 0 {name=Rt L=8000 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 460 1390 0 0 {name=l74 sig_type=std_logic lab=TH}
 C {lab_pin.sym} 460 1330 0 0 {name=l75 sig_type=std_logic lab=VR}
 C {lab_pin.sym} 440 1360 0 0 {name=l76 sig_type=std_logic lab=VSS}
 T {matched to XRs} 520 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 1360 0 0 {name=Ct model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 1360 0 0 {name=Ct model=cap_mim_m3_1 W=11.3 L=11.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 920 1330 0 0 {name=l77 sig_type=std_logic lab=TH}
 C {lab_pin.sym} 920 1390 0 0 {name=l78 sig_type=std_logic lab=VR}
-T {0.5 pF smooths the held-peak copy} 980 1400 0 0 0.15 0.15 {}
+T {0.25 pF smooths the held-peak copy} 980 1400 0 0 0.15 0.15 {}
 T {common return of both resistors} 0 1560 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1680 0 0 {name=Mv1 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 1680 0 0 {name=l79 sig_type=std_logic lab=IB}
@@ -158,25 +177,25 @@ C {lab_pin.sym} 20 2000 0 0 {name=l90 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1970 0 0 {name=l91 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 2030 0 0 {name=l92 sig_type=std_logic lab=CT}
 T {50 nA tail} 60 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 2000 0 0 {name=Mca W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 2000 0 0 {name=Mca W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 2000 0 0 {name=l93 sig_type=std_logic lab=ISIG}
 C {lab_pin.sym} 480 2000 0 0 {name=l94 sig_type=std_logic lab=CT}
 C {lab_pin.sym} 480 1970 0 0 {name=l95 sig_type=std_logic lab=CT}
 C {lab_pin.sym} 480 2030 0 0 {name=l96 sig_type=std_logic lab=CD}
-T {lvt pair works at 0.5 V inputs} 520 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 2000 0 0 {name=Mcb W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt pair works at 0.5 V inputs; 64 um2 against offset} 520 2040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 2000 0 0 {name=Mcb W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 900 2000 0 0 {name=l97 sig_type=std_logic lab=TH}
 C {lab_pin.sym} 940 2000 0 0 {name=l98 sig_type=std_logic lab=CT}
 C {lab_pin.sym} 940 1970 0 0 {name=l99 sig_type=std_logic lab=CT}
 C {lab_pin.sym} 940 2030 0 0 {name=l100 sig_type=std_logic lab=CO}
 T {matched to XMca} 980 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 2000 0 0 {name=Mcc W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 2000 0 0 {name=Mcc W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1360 2000 0 0 {name=l101 sig_type=std_logic lab=CD}
 C {lab_pin.sym} 1400 2000 0 0 {name=l102 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1400 1970 0 0 {name=l103 sig_type=std_logic lab=CD}
 C {lab_pin.sym} 1400 2030 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {mirror diode} 1440 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 2000 0 0 {name=Mcd W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {mirror diode, long against offset} 1440 2040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 2000 0 0 {name=Mcd W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 2000 0 0 {name=l105 sig_type=std_logic lab=CD}
 C {lab_pin.sym} 1860 2000 0 0 {name=l106 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1860 1970 0 0 {name=l107 sig_type=std_logic lab=CO}
