@@ -47,49 +47,49 @@ C {lab_pin.sym} 460 370 0 0 {name=l20 sig_type=std_logic lab=ISIG}
 C {lab_pin.sym} 460 430 0 0 {name=l21 sig_type=std_logic lab=VR}
 T {1.5 pF gives tau 11 us, passes 125 us chips, takes the 200 kHz ripple to 10 %} 520 440 0 0 0.15 0.15 {}
 T {threshold: 4/8 of the held peak, plus 1/8 while SLICE is low, plus a floor; near half the on-level for a peak over mean of 1.7 and a held fraction of 0.85} 0 600 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 720 0 0 {name=Mt W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 720 0 0 {name=Mt W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 720 0 0 {name=l22 sig_type=std_logic lab=ITH}
 C {lab_pin.sym} 20 720 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 690 0 0 {name=l24 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 750 0 0 {name=l25 sig_type=std_logic lab=ITH}
-T {diode unit 1 of 8} 60 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 720 0 0 {name=Mtb W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {diode unit 1 of 8, W 2 L 8 for matching at 2 nA} 60 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 720 0 0 {name=Mtb W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 720 0 0 {name=l26 sig_type=std_logic lab=ITH}
 C {lab_pin.sym} 480 720 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 690 0 0 {name=l28 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 750 0 0 {name=l29 sig_type=std_logic lab=ITH}
 T {diode unit 2 of 8} 520 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 720 0 0 {name=Mtc W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 720 0 0 {name=Mtc W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 900 720 0 0 {name=l30 sig_type=std_logic lab=ITH}
 C {lab_pin.sym} 940 720 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 690 0 0 {name=l32 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 750 0 0 {name=l33 sig_type=std_logic lab=ITH}
 T {diode unit 3 of 8} 980 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 720 0 0 {name=Mtd W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 720 0 0 {name=Mtd W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1360 720 0 0 {name=l34 sig_type=std_logic lab=ITH}
 C {lab_pin.sym} 1400 720 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1400 690 0 0 {name=l36 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1400 750 0 0 {name=l37 sig_type=std_logic lab=ITH}
 T {diode unit 4 of 8} 1440 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 720 0 0 {name=Mte W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 720 0 0 {name=Mte W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 720 0 0 {name=l38 sig_type=std_logic lab=ITH}
 C {lab_pin.sym} 1860 720 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1860 690 0 0 {name=l40 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1860 750 0 0 {name=l41 sig_type=std_logic lab=ITH}
 T {diode unit 5 of 8} 1900 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 720 0 0 {name=Mtf W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 720 0 0 {name=Mtf W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2280 720 0 0 {name=l42 sig_type=std_logic lab=ITH}
 C {lab_pin.sym} 2320 720 0 0 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2320 690 0 0 {name=l44 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2320 750 0 0 {name=l45 sig_type=std_logic lab=ITH}
 T {diode unit 6 of 8} 2360 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=Mtg W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=Mtg W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 1040 0 0 {name=l46 sig_type=std_logic lab=ITH}
 C {lab_pin.sym} 20 1040 0 0 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1010 0 0 {name=l48 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1070 0 0 {name=l49 sig_type=std_logic lab=ITH}
 T {diode unit 7 of 8} 60 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1040 0 0 {name=Mth W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1040 0 0 {name=Mth W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 1040 0 0 {name=l50 sig_type=std_logic lab=ITH}
 C {lab_pin.sym} 480 1040 0 0 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 1010 0 0 {name=l52 sig_type=std_logic lab=VDD}
@@ -101,31 +101,31 @@ C {lab_pin.sym} 940 1040 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 1010 0 0 {name=l56 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 1070 0 0 {name=l57 sig_type=std_logic lab=ITH}
 T {power-down} 980 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 1040 0 0 {name=Mt1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 1040 0 0 {name=Mt1 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1360 1040 0 0 {name=l58 sig_type=std_logic lab=ITH}
 C {lab_pin.sym} 1400 1040 0 0 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1400 1010 0 0 {name=l60 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1400 1070 0 0 {name=l61 sig_type=std_logic lab=TH}
 T {threshold unit 1 of 4} 1440 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 1040 0 0 {name=Mt1b W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 1040 0 0 {name=Mt1b W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 1040 0 0 {name=l62 sig_type=std_logic lab=ITH}
 C {lab_pin.sym} 1860 1040 0 0 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1860 1010 0 0 {name=l64 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1860 1070 0 0 {name=l65 sig_type=std_logic lab=TH}
 T {threshold unit 2 of 4} 1900 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1040 0 0 {name=Mt2 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1040 0 0 {name=Mt2 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2280 1040 0 0 {name=l66 sig_type=std_logic lab=ITH}
 C {lab_pin.sym} 2320 1040 0 0 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2320 1010 0 0 {name=l68 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2320 1070 0 0 {name=l69 sig_type=std_logic lab=TH2}
 T {hysteresis unit, about 9 % of the on-level} 2360 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=Mt1c W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=Mt1c W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 1200 0 0 {name=lMt1cg sig_type=std_logic lab=ITH}
 C {lab_pin.sym} 20 1200 0 0 {name=lMt1cb sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1170 0 0 {name=lMt1cs sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1230 0 0 {name=lMt1cd sig_type=std_logic lab=TH}
 T {threshold unit 3 of 4} 60 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1200 0 0 {name=Mt1d W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1200 0 0 {name=Mt1d W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 1200 0 0 {name=lMt1dg sig_type=std_logic lab=ITH}
 C {lab_pin.sym} 480 1200 0 0 {name=lMt1db sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 1170 0 0 {name=lMt1ds sig_type=std_logic lab=VDD}
