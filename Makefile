@@ -29,7 +29,7 @@ cases: $(CASES)
 $(CASES): benches/frame.tcl
 	tclsh benches/frame.tcl tests/cases
 
-layout: build/layout/argil_vga.gds
+layout: build/layout/argil_vga.gds build/layout/argil_ctrl.gds
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout

@@ -348,19 +348,3 @@ C {lab_pin.sym} 20 3600 0 0 {name=l230 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 3570 0 0 {name=l231 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 3630 0 0 {name=l232 sig_type=std_logic lab=IGAIN}
 T {unit} 60 3640 0 0 0.15 0.15 {}
-T {estimated wire loads, removed once the block is drawn} 0 3800 0 0 0.35 0.35 {}
-C {capa.sym} 0 3920 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 0 3890 0 0 {name=l163 sig_type=std_logic lab=IENV}
-C {lab_pin.sym} 0 3950 0 0 {name=l164 sig_type=std_logic lab=VSS}
-C {capa.sym} 200 3920 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 200 3890 0 0 {name=l165 sig_type=std_logic lab=IGAIN}
-C {lab_pin.sym} 200 3950 0 0 {name=l166 sig_type=std_logic lab=VSS}
-C {capa.sym} 400 3920 0 0 {name=Cw3 m=1 value=5f}
-C {lab_pin.sym} 400 3890 0 0 {name=l167 sig_type=std_logic lab=CLAMP}
-C {lab_pin.sym} 400 3950 0 0 {name=l168 sig_type=std_logic lab=VSS}
-C {capa.sym} 600 3920 0 0 {name=Cw4 m=1 value=5f}
-C {lab_pin.sym} 600 3890 0 0 {name=l169 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 600 3950 0 0 {name=l170 sig_type=std_logic lab=VSS}
-C {capa.sym} 800 3920 0 0 {name=Cw5 m=1 value=5f}
-C {lab_pin.sym} 800 3890 0 0 {name=l171 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 800 3950 0 0 {name=l172 sig_type=std_logic lab=VSS}
