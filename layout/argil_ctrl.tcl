@@ -32,7 +32,7 @@ proc terminal {bundle net x y {layer metal2}} {
 # tens of fF to their neighbours, so the clamp's logic nets sit apart from the analog ones,
 # and no op-amp node lies beside a net that would close a positive feedback path.
 set tracks(low) {CLAMP CLB KZ ENB VSS NB GL N VE A2 OUT}
-set tracks(middle) {VSS A1 VE A2 AT OUT GL IENV IB NB K1 KT K2 VM OS IGAIN MG EN KZ CLB CLAMP VDD}
+set tracks(middle) {VSS A1 VE A2 AT OUT GL IENV IB NB IGAIN MG OS VM EN CLAMP CLB KZ KT K2 K1 VDD}
 set tracks(high) {IENV GL VE A1 A2 IB VDD ENB EN KZ CLB CLAMP}
 
 set pitch 2.0
@@ -285,12 +285,12 @@ foreach item $terminals {
 }
 
 # nets on more than one bundle meet on met4 risers, on the side nearer their terminals;
-# the comparator's nets take the innermost ones
+# the comparator's output takes the innermost one, beside its own inverse's inverse
 set riser(left) -2.0
 set riser(right) $rightEdge
 set step(left) -1.5
 set step(right) 1.5
-set first {K1 K2 KZ OS VM CLAMP CLB KT}
+set first {KZ CLB CLAMP}
 set others [lsort -unique [concat $tracks(low) $tracks(middle) $tracks(high)]]
 foreach net [concat $first [lsearch -all -inline -not -regexp $others "^([join $first |])\$"]] {
     set found {}
