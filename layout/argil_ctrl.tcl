@@ -28,9 +28,9 @@ proc terminal {bundle net x y {layer metal2}} {
     lappend ::terminals [list $bundle $net $x $y $layer]
 }
 
-# nets of each bundle, in track order from the rows outwards. Tracks this long couple
-# tens of fF to their neighbours, so the clamp's logic nets sit apart from the analog ones,
-# and no op-amp node lies beside a net that would close a positive feedback path.
+# nets of each bundle, in track order from the rows outwards; tracks this long couple
+# tens of fF to their neighbours, so the clamp's logic nets sit apart from the analog
+# ones, and no op-amp node lies beside a net that would close a positive feedback path
 set tracks(low) {CLAMP CLB KZ ENB VSS NB GL N VE A2 OUT}
 set tracks(middle) {VSS A1 VE A2 AT OUT GL IENV IB NB IGAIN MG OS VM EN CLAMP CLB KZ KT K2 K1 VDD}
 set tracks(high) {IENV GL VE A1 A2 IB VDD ENB EN KZ CLB CLAMP}
@@ -174,7 +174,6 @@ proc mim {name w top bottom} {
 }
 
 # nmos row: clamp comparator first, so that its nodes stay short
-tap n
 group n sky130_fd_pr__nfet_01v8_lvt 1 2 {
     {xDk1 VSS VSS VSS} {xMka K1 VM KT} {xMkb K2 OS KT} tap
     {xMkb2 KT OS K2} {xMka2 KT VM K1} {xDk2 VSS VSS VSS}
@@ -261,7 +260,7 @@ rect nwell -0.4 [expr {$rowY(p) - 3.5}] [expr {$cursor(p) - $gap + 0.4}] [expr {
 
 # risers go right of both rows, the resistors beyond them
 set rightEdge [expr {max($cursor(n), $cursor(p)) + 2.0}]
-set resistorCursor [expr {$rightEdge + 24.0}]
+set resistorCursor [expr {$rightEdge + 12.0}]
 snake xR1 8 125 GL N
 snake xR2 56 125 N OUT
 
@@ -285,7 +284,7 @@ foreach item $terminals {
 }
 
 # nets on more than one bundle meet on met4 risers, on the side nearer their terminals;
-# the comparator's output takes the innermost one, beside its own inverse's inverse
+# the comparator's output KZ takes the innermost one, beside CLB, which moves with it
 set riser(left) -2.0
 set riser(right) $rightEdge
 set step(left) -1.5
@@ -316,6 +315,9 @@ foreach net [concat $first [lsearch -all -inline -not -regexp $others "^([join $
         patch via3 $x $ty 0.4 0.4
     }
     set riser($side) [expr {$x + $step($side)}]
+}
+if {$riser(right) > $rightEdge + 10.0} {
+    error "the right risers reach the resistors"
 }
 
 # tracks
