@@ -11,7 +11,7 @@ ven ens 0 pulse(0 {vdd} 0 1u 1u 1 2)
 ren ens EN 1k
 
 * source through the coil's resistance at resonance, step at 1.5 ms plus a fraction of a carrier period
-vstep stp 0 pwl(0 0 {1.5m + phase} 0 {1.5001m + phase} 1 3m 1)
+vstep stp 0 pwl(0 0 {1.5m + phase} 0 {1.5001m + phase} 1 2.5m 1)
 bsrc src INN v = (a1 + (a2 - a1) * v(stp)) * sin(2 * 3.14159265 * 100k * time)
 rsrc src INP 15.9k
 
@@ -28,7 +28,7 @@ foreach phase 0 2.5 5 7.5
   alterparam a2=2m
   alterparam phase={$phase}u
   reset
-  tran 0.1u 3m 0 0.1u
+  tran 0.1u 2.5m 0 0.1u
   let vin = v(inp) - v(inn)
   let vout = v(xdut.vop) - v(xdut.von)
   let knee = v(xdut.xctrl.mg) - v(xdut.xctrl.vm)
@@ -36,7 +36,7 @@ foreach phase 0 2.5 5 7.5
   alterparam a1=20m
   alterparam a2=40m
   reset
-  tran 0.1u 3m 0 0.1u
+  tran 0.1u 2.5m 0 0.1u
   let vin = v(inp) - v(inn)
   let vout = v(xdut.vop) - v(xdut.von)
   let knee = v(xdut.xctrl.mg) - v(xdut.xctrl.vm)

@@ -13,11 +13,11 @@ proc step_figures {path step} {
     set gate [meas::smooth $t [meas::column $table v(xdut.xctrl.mg)] 10e-6]
 
     set in0 [meas::envelope $t $vin [expr {$step - 100e-6}] $step]
-    set in1 [meas::envelope $t $vin 2.8e-3 3e-3]
+    set in1 [meas::envelope $t $vin 2.3e-3 2.5e-3]
     set out0 [meas::envelope $t $vout [expr {$step - 100e-6}] $step]
-    set out1 [meas::envelope $t $vout 2.8e-3 3e-3]
+    set out1 [meas::envelope $t $vout 2.3e-3 2.5e-3]
     set jump [meas::envelope $t $vout $step [expr {$step + 10e-6}]]
-    set fit [meas::gain63 $t $gate $step 2.5e-3 3e-3 -min_change 1e-4]
+    set fit [meas::gain63 $t $gate $step 2.3e-3 2.5e-3 -min_change 1e-4]
 
     # gain change in dB from the two settled states, to put the gate overshoot in dB
     set gain_db [expr {[meas::db $in1 $in0] - [meas::db $out1 $out0]}]
@@ -62,7 +62,7 @@ set table [dict get $lo table]
 set t [meas::column $table time]
 set knee [meas::column $table knee]
 set clamp [meas::column $table v(xdut.clamp)]
-foreach {name t0 t1} [list 1mv [expr {$step - 100e-6}] $step 2mv 2.9e-3 3e-3] {
+foreach {name t0 t1} [list 1mv [expr {$step - 100e-6}] $step 2mv 2.4e-3 2.5e-3] {
     puts [format "clamp_%s = %.3f" $name [expr {[meas::mean $t $clamp $t0 $t1] / $env(SIGNOFF_VDD)}]]
     puts [format "knee_margin_%s_mv = %.2f" $name [expr {[meas::mean $t $knee $t0 $t1] * 1e3}]]
 }
