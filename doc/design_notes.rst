@@ -72,6 +72,12 @@ Release current three times too large
 Preset that followed the bias current
    The preset level grew with the bias current, so at ff_hot the hold started above the knee and the loop ignored the 1 to 2 mV step. The preset source is now L = 9 um, which sets 4.6 nA.
 
+Boost carried past the knee with the drawn controller
+   With the VGA and controller extracted, the boosted attack took the hold from the preset to 21 nA (1.5 times the knee) about 15 us after the preset ended at tt, before the boost comparator and the controller let go. The gain then sat about 10 dB low, the rectifier input stage was driven into its rail, and SLICE stayed low for the whole settle run. The boost reference VK is now the held log at 8.3 nA (0.6 of the knee): a 50 nA copy of the reference diode into six held-log units. The plain attack carries the hold the rest of the way, and the held value approaches its final value from below.
+
+Attack unit and reference made from unequal devices
+   The attack unit I_1, the pair's tail and the boost reference were W = 0.42 um lvt copies of the W = 2 um reference diode, so their ratio moved with corner through the narrow-width effect. Each is now a copy of the reference diode itself, divided by equal NMOS units (I_1 is 50 nA shared by four W = 1, L = 4 um diodes, the tail is one 50 nA unit).
+
 Averaging a current through a 0 V source
    The current through a 0 V source rings from step to step in an ngspice transient. Taking its absolute value before averaging showed 150 to 200 pA of false leakage on the hold node, so the block bench averages first.
 

@@ -62,48 +62,48 @@ C {lab_pin.sym} 1400 370 0 0 {name=l29 sig_type=std_logic lab=ITH}
 C {lab_pin.sym} 1400 430 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {one unit to the slicer threshold} 1440 440 0 0 0.15 0.15 {}
 T {proportional attack: the pair's gates sit at the input log and the held log} 0 600 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 720 0 0 {name=Mn1 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 720 0 0 {name=Mn1 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 720 0 0 {name=l301 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 720 0 0 {name=l302 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 690 0 0 {name=l303 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 750 0 0 {name=l304 sig_type=std_logic lab=NI}
-T {13 nA, the unit I_1 of the attack} 60 760 0 0 0.15 0.15 {}
+T {copy of the 50 nA reference diode} 60 760 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 720 0 0 {name=Mn2 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 720 0 0 {name=l305 sig_type=std_logic lab=NI}
 C {lab_pin.sym} 480 720 0 0 {name=l306 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 690 0 0 {name=l307 sig_type=std_logic lab=NI}
 C {lab_pin.sym} 480 750 0 0 {name=l308 sig_type=std_logic lab=VSS}
-T {NMOS unit diode, matched to both sinks} 520 760 0 0 0.15 0.15 {}
+T {diode unit, four share 50 nA: I_1 = 12.5 nA} 520 760 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 720 0 0 {name=Mn3 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 720 0 0 {name=l309 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 940 720 0 0 {name=l310 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 690 0 0 {name=l311 sig_type=std_logic lab=NI}
 C {lab_pin.sym} 940 750 0 0 {name=l312 sig_type=std_logic lab=VSS}
 T {power-down} 980 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 720 0 0 {name=Mft1 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 720 0 0 {name=Mft1 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1360 720 0 0 {name=l313 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1400 720 0 0 {name=l314 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1400 690 0 0 {name=l315 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1400 750 0 0 {name=l316 sig_type=std_logic lab=A}
-T {tail unit, four give the pair room up to i_in = 3 i_env} 1440 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 720 0 0 {name=Mft2 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 720 0 0 {name=l317 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 1860 720 0 0 {name=l318 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1860 690 0 0 {name=l319 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1860 750 0 0 {name=l320 sig_type=std_logic lab=A}
-T {tail unit} 1900 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 720 0 0 {name=Mft3 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2280 720 0 0 {name=l321 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 2320 720 0 0 {name=l322 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2320 690 0 0 {name=l323 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2320 750 0 0 {name=l324 sig_type=std_logic lab=A}
-T {tail unit} 2360 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=Mft4 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 1040 0 0 {name=l325 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 20 1040 0 0 {name=l326 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1010 0 0 {name=l327 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1070 0 0 {name=l328 sig_type=std_logic lab=A}
-T {tail unit} 60 1080 0 0 0.15 0.15 {}
+T {50 nA tail = 4 I_1, room up to i_in = 3 i_env} 1440 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 720 0 0 {name=Mn2b W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 720 0 0 {name=l317 sig_type=std_logic lab=NI}
+C {lab_pin.sym} 1860 720 0 0 {name=l318 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1860 690 0 0 {name=l319 sig_type=std_logic lab=NI}
+C {lab_pin.sym} 1860 750 0 0 {name=l320 sig_type=std_logic lab=VSS}
+T {diode unit} 1900 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 720 0 0 {name=Mn2c W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2280 720 0 0 {name=l321 sig_type=std_logic lab=NI}
+C {lab_pin.sym} 2320 720 0 0 {name=l322 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 690 0 0 {name=l323 sig_type=std_logic lab=NI}
+C {lab_pin.sym} 2320 750 0 0 {name=l324 sig_type=std_logic lab=VSS}
+T {diode unit} 2360 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=Mn2d W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 1040 0 0 {name=l325 sig_type=std_logic lab=NI}
+C {lab_pin.sym} 20 1040 0 0 {name=l326 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1010 0 0 {name=l327 sig_type=std_logic lab=NI}
+C {lab_pin.sym} 20 1070 0 0 {name=l328 sig_type=std_logic lab=VSS}
+T {diode unit} 60 1080 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1040 0 0 {name=Mfa W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 1040 0 0 {name=l329 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 480 1040 0 0 {name=l330 sig_type=std_logic lab=VDD}
@@ -358,18 +358,18 @@ C {lab_pin.sym} 20 3250 0 0 {name=l183 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 20 3310 0 0 {name=l184 sig_type=std_logic lab=VP}
 T {hold tied to the preset during the hold, and to VSS while off} 60 3320 0 0 0.15 0.15 {}
 T {knee reference for the boost} 0 3480 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3600 0 0 {name=Mk8 W=0.42 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3600 0 0 {name=Mk8 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 3600 0 0 {name=l185 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 3600 0 0 {name=l186 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 3570 0 0 {name=l187 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 3630 0 0 {name=l188 sig_type=std_logic lab=VK}
-T {14 nA, just above the knee} 60 3640 0 0 0.15 0.15 {}
+T {copy of the 50 nA reference diode} 60 3640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 3600 0 0 {name=Mk9 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 3600 0 0 {name=l189 sig_type=std_logic lab=VK}
 C {lab_pin.sym} 480 3600 0 0 {name=l190 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 3570 0 0 {name=l191 sig_type=std_logic lab=VK}
 C {lab_pin.sym} 480 3630 0 0 {name=l192 sig_type=std_logic lab=VSS}
-T {same unit as the held log} 520 3640 0 0 0.15 0.15 {}
+T {held-log unit, one of six: VK is the held log at 8.3 nA, 0.6 of the knee} 520 3640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 3600 0 0 {name=Mk1 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 900 3600 0 0 {name=l193 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 940 3600 0 0 {name=l194 sig_type=std_logic lab=VDD}
@@ -449,3 +449,34 @@ C {lab_pin.sym} 800 4270 0 0 {name=l234 sig_type=std_logic lab=VSS}
 C {capa.sym} 1000 4240 0 0 {name=Cw6 m=1 value=5f}
 C {lab_pin.sym} 1000 4210 0 0 {name=l235 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1000 4270 0 0 {name=l236 sig_type=std_logic lab=VSS}
+T {knee reference units} 0 4440 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4560 0 0 {name=Mk9b W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 4560 0 0 {name=l500 sig_type=std_logic lab=VK}
+C {lab_pin.sym} 20 4560 0 0 {name=l501 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 4530 0 0 {name=l502 sig_type=std_logic lab=VK}
+C {lab_pin.sym} 20 4590 0 0 {name=l503 sig_type=std_logic lab=VSS}
+T {unit} 60 4600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 4560 0 0 {name=Mk9c W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 4560 0 0 {name=l504 sig_type=std_logic lab=VK}
+C {lab_pin.sym} 480 4560 0 0 {name=l505 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 4530 0 0 {name=l506 sig_type=std_logic lab=VK}
+C {lab_pin.sym} 480 4590 0 0 {name=l507 sig_type=std_logic lab=VSS}
+T {unit} 520 4600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 4560 0 0 {name=Mk9d W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 4560 0 0 {name=l508 sig_type=std_logic lab=VK}
+C {lab_pin.sym} 940 4560 0 0 {name=l509 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 4530 0 0 {name=l510 sig_type=std_logic lab=VK}
+C {lab_pin.sym} 940 4590 0 0 {name=l511 sig_type=std_logic lab=VSS}
+T {unit} 980 4600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 4560 0 0 {name=Mk9e W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1360 4560 0 0 {name=l512 sig_type=std_logic lab=VK}
+C {lab_pin.sym} 1400 4560 0 0 {name=l513 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 4530 0 0 {name=l514 sig_type=std_logic lab=VK}
+C {lab_pin.sym} 1400 4590 0 0 {name=l515 sig_type=std_logic lab=VSS}
+T {unit} 1440 4600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 4560 0 0 {name=Mk9f W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 4560 0 0 {name=l516 sig_type=std_logic lab=VK}
+C {lab_pin.sym} 1860 4560 0 0 {name=l517 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1860 4530 0 0 {name=l518 sig_type=std_logic lab=VK}
+C {lab_pin.sym} 1860 4590 0 0 {name=l519 sig_type=std_logic lab=VSS}
+T {unit} 1900 4600 0 0 0.15 0.15 {}
