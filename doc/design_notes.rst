@@ -76,7 +76,7 @@ Boost carried past the knee with the drawn controller
    With the VGA and controller extracted, the boosted attack took the hold from the preset to 21 nA (1.5 times the knee) about 15 us after the preset ended at tt, before the boost comparator and the controller let go. The gain then sat about 10 dB low, the rectifier input stage was driven into its rail, and SLICE stayed low for the whole settle run. The boost reference VK is now the held log at 8.3 nA (0.6 of the knee): a 50 nA copy of the reference diode into six held-log units. The plain attack carries the hold the rest of the way, and the held value approaches its final value from below.
 
 Rectifier input stage left saturated by a loud acquisition
-   From a cold enable at 20 mV the VGA output swings rail to rail while the clamp is on, and the coupled swing at the rectifier's input gates (up to 2.07 V) pumps the pseudo-resistor bias. The input pair was then left off on one side for milliseconds, the loop regulated the small residual output with the VGA at 0.4 V peak, and a 20 to 40 mV step reached the hold as a burst (tau_hi 11 to 15 us against tau_lo 30 us at tt). Entering 20 mV through a slow ramp gave 27 us against 29 us. After the clamp lets go the detector now raises PRE in a short train of pulses of about 4 us, each of which ties the rectifier's gates to their outputs again. The train runs from a ramp of the same source type as the timer, inside a window that restarts at every clamp release, so the count of pulses holds at every corner.
+   From a cold enable at 20 mV the VGA output swings rail to rail while the clamp is on, and the coupled swing at the rectifier's input gates (up to 2.07 V) pumps the pseudo-resistor bias. The input pair was then left off on one side for milliseconds, the loop regulated the small residual output with the VGA at 0.4 V peak, and a 20 to 40 mV step reached the hold as a burst (tau_hi 11 to 15 us against tau_lo 30 us at tt). Entering 20 mV through a slow ramp gave 27 us against 29 us. After the clamp lets go the detector now raises PRE in a short train of pulses of about 4 us, each of which ties the rectifier's gates to their outputs again. The train runs from a ramp of the same source type as the timer, inside a window that restarts at every clamp release, so the count of pulses holds at every corner. The hold's attack is blanked during each pulse and for about 10 us after it, because the rectifier's coupling cells put out a burst when they are let go, which lifted the held value by 20 % at ff_hot.
 
 Attack unit and reference made from unequal devices
    The attack unit I_1, the pair's tail and the boost reference were W = 0.42 um lvt copies of the W = 2 um reference diode, so their ratio moved with corner through the narrow-width effect. Each is now a copy of the reference diode itself, divided by equal NMOS units (I_1 is 50 nA shared by four W = 1, L = 4 um diodes, the tail is one 50 nA unit).
