@@ -30,6 +30,7 @@ acorr [p15 p14 p13 p12 p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 dslice den drst dcl
 acorr_out [dirq] [IRQ] corr_out
 
 .save v(SLICE) v(IRQ) v(INP) v(INN) v(xdut.xpk.vc) v(xdut.clamp)
++ v(xdut.isl) v(xdut.xsl.th) v(xdut.xsl.vr)
 .control
 set num_threads=1
 tran 0.2u 6.6m 0 0.2u
@@ -37,6 +38,8 @@ let vin = v(inp) - v(inn)
 meas tran in_peak max vin from=5.6m to=5.645m
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(slice) v(irq) v(xdut.clamp)
+let signal = v(xdut.isl) - v(xdut.xsl.vr)
+let threshold = v(xdut.xsl.th) - v(xdut.xsl.vr)
+wrdata wake.dat v(slice) v(irq) v(xdut.clamp) signal threshold
 .endc
 .end

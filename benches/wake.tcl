@@ -49,3 +49,21 @@ foreach key {c2_min c2_max c3_min c3_max c4_min c4_max on_min on_max off_min off
         puts [format "%s_clocks = %.2f" $key $value]
     }
 }
+
+# slicer threshold over the filtered on-level, late in each on chip of the pattern
+set signal [meas::column $table signal]
+set threshold [meas::column $table threshold]
+set ratios {}
+foreach chip_entry [lrange $sent 0 end-1] next [lrange $sent 1 end] {
+    lassign $chip_entry start level
+    set stop [lindex $next 0]
+    if {$level != 1 || $start < $pattern_start || $stop > $pattern_end} continue
+    set on [meas::mean $t $signal [expr {$stop - 50e-6}] $stop]
+    if {$on > 0} {
+        lappend ratios [expr {[meas::mean $t $threshold [expr {$stop - 50e-6}] $stop] / $on}]
+    }
+}
+if {![llength $ratios]} {
+    error "wake: no on chip with a positive filtered level in the pattern"
+}
+puts [format "threshold_ratio = %.3f" [expr {[tcl::mathop::+ {*}$ratios] / [llength $ratios]}]]

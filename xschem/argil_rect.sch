@@ -56,7 +56,13 @@ C {lab_pin.sym} 900 400 0 0 {name=lMb2g sig_type=std_logic lab=IB}
 C {lab_pin.sym} 940 370 0 0 {name=lMb2s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 400 0 0 {name=lMb2b sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 430 0 0 {name=lMb2d sig_type=std_logic lab=NB}
-T {50 nA into the NMOS reference} 980 440 0 0 0.15 0.15 {}
+T {100 nA into the NMOS reference with XMb3} 980 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 920 520 0 0 {name=Mb3 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 520 0 0 {name=lMb3g sig_type=std_logic lab=IB}
+C {lab_pin.sym} 940 490 0 0 {name=lMb3s sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 940 520 0 0 {name=lMb3b sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 940 550 0 0 {name=lMb3d sig_type=std_logic lab=NB}
+T {second unit, so the tail carries 600 nA} 980 560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 400 0 0 {name=Mnb W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1360 400 0 0 {name=lMnbg sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1400 370 0 0 {name=lMnbd sig_type=std_logic lab=NB}
@@ -69,7 +75,7 @@ C {lab_pin.sym} 1860 370 0 0 {name=lMpd2d sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1860 400 0 0 {name=lMpd2b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1860 430 0 0 {name=lMpd2s sig_type=std_logic lab=VSS}
 T {power-down} 1900 440 0 0 0.15 0.15 {}
-T {input stage, 12 dB, DC-blocked} 0 600 0 0 0.35 0.35 {}
+T {input stage, resistor-degenerated, DC-blocked} 0 600 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 760 0 0 {name=Ci1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 730 0 0 {name=lCi1a sig_type=std_logic lab=INP}
 C {lab_pin.sym} 200 790 0 0 {name=lCi1b sig_type=std_logic lab=GP}
@@ -77,7 +83,7 @@ T {53 fF, inside the VGA node budget} 60 820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 760 0 0 {name=R1 L=1080 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 730 0 0 {name=lR1p sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 760 0 0 {name=lR1b sig_type=std_logic lab=VSS}
-T {1 Mohm, 150 mV drop gives gain 4} 420 720 0 0 0.15 0.15 {}
+T {1 Mohm load, 300 mV drop} 420 720 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 380 900 0 0 {name=M1 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 900 0 0 {name=lM1g sig_type=std_logic lab=GP}
 C {lab_pin.sym} 400 900 0 0 {name=lM1b sig_type=std_logic lab=VSS}
@@ -98,16 +104,34 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 760 0 0 {name=Ci2 model=cap_mim_m3_1 W=5 
 C {lab_pin.sym} 1200 730 0 0 {name=lCi2a sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1200 790 0 0 {name=lCi2b sig_type=std_logic lab=GN}
 T {matched to XCi1} 1220 820 0 0 0.15 0.15 {}
-N 400 930 400 960 {lab=T}
-N 400 960 1000 960 {lab=T}
-N 1000 930 1000 960 {lab=T}
-C {lab_pin.sym} 700 960 0 0 {name=lT sig_type=std_logic lab=T}
+N 400 930 400 960 {lab=SN}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 990 0 0 {name=R5 L=1080 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 380 990 0 0 {name=lR5b sig_type=std_logic lab=VSS}
+N 400 960 260 960 {lab=SN}
+C {sky130_fd_pr/res_high_po_0p35.sym} 260 990 0 0 {name=R3 L=1080 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 240 990 0 0 {name=lR3b sig_type=std_logic lab=VSS}
+N 260 1020 400 1020 {lab=T}
+T {source, two units in parallel:} 420 975 0 0 0.15 0.15 {}
+T {0.5 Mohm against 1/gm of about 0.1 Mohm,} 420 990 0 0 0.15 0.15 {}
+T {so the resistors set the transconductance} 420 1005 0 0 0.15 0.15 {}
+N 1000 930 1000 960 {lab=SP}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 990 0 0 {name=R6 L=1080 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 980 990 0 0 {name=lR6b sig_type=std_logic lab=VSS}
+N 1000 960 1140 960 {lab=SP}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1140 990 0 0 {name=R4 L=1080 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1120 990 0 0 {name=lR4b sig_type=std_logic lab=VSS}
+N 1000 1020 1140 1020 {lab=T}
+T {matched to XR5 and XR3} 1160 980 0 0 0.15 0.15 {}
+N 400 1020 400 1040 {lab=T}
+N 400 1040 1000 1040 {lab=T}
+N 1000 1020 1000 1040 {lab=T}
+C {lab_pin.sym} 700 1040 0 0 {name=lT sig_type=std_logic lab=T}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=Mt1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1100 0 0 {name=lMt1g sig_type=std_logic lab=NB}
 C {lab_pin.sym} 20 1070 0 0 {name=lMt1d sig_type=std_logic lab=T}
 C {lab_pin.sym} 20 1100 0 0 {name=lMt1b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1130 0 0 {name=lMt1s sig_type=std_logic lab=VSS}
-T {six tail units, 300 nA} 0 1160 0 0 0.15 0.15 {}
+T {six tail units, 600 nA} 0 1160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 230 1100 0 0 {name=Mt2 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 210 1100 0 0 {name=lMt2g sig_type=std_logic lab=NB}
 C {lab_pin.sym} 250 1070 0 0 {name=lMt2d sig_type=std_logic lab=T}
@@ -260,13 +284,13 @@ C {lab_pin.sym} 1020 2720 0 0 {name=lMs2b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 2750 0 0 {name=lMs2s sig_type=std_logic lab=X2}
 T {matched to XMs1} 1060 2760 0 0 0.15 0.15 {}
 T {magnitude: both cells' negative half-waves meet in the PMOS diode PG, the positive ones in the NMOS diode DN, folded up through DC} 0 2920 0 0 0.35 0.35 {}
-T {every unit W 2, L 2, regular threshold, for matching at nA; IPK takes two fifths of each branch, ISL four fifths} 0 2950 0 0 0.15 0.15 {}
+T {every unit W 2, L 2, regular threshold, for matching at nA; IPK takes half of each branch, ISL all of it} 0 2950 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3080 0 0 {name=Mdp1 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 3080 0 0 {name=lMdp1g sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 3050 0 0 {name=lMdp1s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 3080 0 0 {name=lMdp1b sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 3110 0 0 {name=lMdp1d sig_type=std_logic lab=PG}
-T {diode, five units} 0 3140 0 0 0.15 0.15 {}
+T {diode, four units} 0 3140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 3080 0 0 {name=Mdp2 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 3080 0 0 {name=lMdp2g sig_type=std_logic lab=PG}
 C {lab_pin.sym} 220 3050 0 0 {name=lMdp2s sig_type=std_logic lab=VDD}
@@ -322,7 +346,7 @@ C {lab_pin.sym} -20 3320 0 0 {name=lMdn1g sig_type=std_logic lab=DN}
 C {lab_pin.sym} 20 3290 0 0 {name=lMdn1d sig_type=std_logic lab=DN}
 C {lab_pin.sym} 20 3320 0 0 {name=lMdn1b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 3350 0 0 {name=lMdn1s sig_type=std_logic lab=VSS}
-T {diode, five units} 0 3380 0 0 0.15 0.15 {}
+T {diode, four units} 0 3380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 3320 0 0 {name=Mdn2 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 3320 0 0 {name=lMdn2g sig_type=std_logic lab=DN}
 C {lab_pin.sym} 220 3290 0 0 {name=lMdn2d sig_type=std_logic lab=DN}
@@ -338,17 +362,12 @@ C {lab_pin.sym} 1380 3320 0 0 {name=lMcng sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1420 3290 0 0 {name=lMcnd sig_type=std_logic lab=DC}
 C {lab_pin.sym} 1420 3320 0 0 {name=lMcnb sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 3350 0 0 {name=lMcns sig_type=std_logic lab=VSS}
-T {two fifths of the positive half-waves into the fold} 1400 3380 0 0 0.15 0.15 {}
+T {half of the positive half-waves into the fold} 1400 3380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3200 0 0 {name=Mdp4 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 3200 0 0 {name=lMdp4g sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 3170 0 0 {name=lMdp4s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 3200 0 0 {name=lMdp4b sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 3230 0 0 {name=lMdp4d sig_type=std_logic lab=PG}
-C {sky130_fd_pr/pfet_01v8.sym} 200 3200 0 0 {name=Mdp5 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 3200 0 0 {name=lMdp5g sig_type=std_logic lab=PG}
-C {lab_pin.sym} 220 3170 0 0 {name=lMdp5s sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 3200 0 0 {name=lMdp5b sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 3230 0 0 {name=lMdp5d sig_type=std_logic lab=PG}
 C {sky130_fd_pr/pfet_01v8.sym} 600 3200 0 0 {name=Mo1b W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 3200 0 0 {name=lMo1bg sig_type=std_logic lab=PG}
 C {lab_pin.sym} 620 3170 0 0 {name=lMo1bs sig_type=std_logic lab=VDD}
@@ -369,11 +388,6 @@ C {lab_pin.sym} 580 3320 0 0 {name=lMdn4g sig_type=std_logic lab=DN}
 C {lab_pin.sym} 620 3290 0 0 {name=lMdn4d sig_type=std_logic lab=DN}
 C {lab_pin.sym} 620 3320 0 0 {name=lMdn4b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 3350 0 0 {name=lMdn4s sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 3320 0 0 {name=Mdn5 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 3320 0 0 {name=lMdn5g sig_type=std_logic lab=DN}
-C {lab_pin.sym} 820 3290 0 0 {name=lMdn5d sig_type=std_logic lab=DN}
-C {lab_pin.sym} 820 3320 0 0 {name=lMdn5b sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 3350 0 0 {name=lMdn5s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 3320 0 0 {name=Mcn2 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 3320 0 0 {name=lMcn2g sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1620 3290 0 0 {name=lMcn2d sig_type=std_logic lab=DC}

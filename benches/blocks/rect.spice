@@ -7,10 +7,10 @@ vdd VDD 0 {vdd}
 ven ens 0 pulse(0 {vdd} 0 1u 1u 1 2)
 ren ens EN 1k
 
-* peak differential level at the VGA output: off, 12 mV, 28 mV, then keyed 28 mV chips
+* peak differential level at the VGA output: off, 30 mV, 70 mV, then keyed 70 mV chips
 * above the detector's preset level at every corner
-vlvl lvl 0 pwl(0 0 150u 0 151u 12m 400u 12m 401u 28m 650u 28m 651u 0 775u 0 776u 28m
-+ 900u 28m 901u 0 1025u 0 1026u 28m 1150u 28m)
+vlvl lvl 0 pwl(0 0 150u 0 151u 30m 400u 30m 401u 70m 650u 70m 651u 0 775u 0 776u 70m
++ 900u 70m 901u 0 1025u 0 1026u 70m 1150u 70m)
 
 * VGA output, 1 Mohm and 0.1 pF a side
 bsp sp 0 v = cm + v(lvl) / 2 * sin(2 * 3.14159265 * 100k * time)
