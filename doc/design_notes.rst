@@ -117,6 +117,18 @@ Rectifier sinks out of saturation
 Slicer threshold
    The threshold is a fraction of the held peak, so the ratio depends on how the rectified average relates to the crest after the real rectifier. At 27 mV of VGA output the on-level of the filtered signal was 56 mV above its off-level, against 79 mV for the held peak through the matched resistor. The threshold is now 2/8 of the held peak (40 % of the on-level) while SLICE is high and 3/8 (60 %) while it is low.
 
+Spiky class-B output
+   The first class-B cells were fed through 0.75 pF from the resistor-loaded gain stage. A cell floats in its dead zone, so current flowed only after each crossing and peaked, and peak over mean came out 3.5 with a 72 fF compensation capacitor on the amplifier output and 2.0 without. Each cell is now fed through 3.9 pF, so the stage's signal current flows straight into the cell's low-impedance node, with no compensation capacitor and two load units to slew across the dead zone. Peak over mean is 1.55 to 1.66 at every corner.
+
+Fast mirror units that did not match
+   W = 1, L = 1 um output mirror units were fast enough but gave 19 % spread of the crest under mismatch. W = 2, L = 2 um units give 9 %, and the output ratio was raised to make up the 10 % of crest they lose.
+
+Slicer comparator offset
+   A W = 8, L = 4 um comparator pair on 3.7 Mohm resistors had an offset of up to 15.9 % of the filtered on-level under mismatch. Doubling the resistors and the pair's area brought it to 5.2 %, and with the later input levels it is below 3 %.
+
+Mismatch draws in a hand-run deck
+   A copy of a run folder's deck run by hand lacks the sign-off tool's compatibility mode. Nominal results agree, but mismatch draws do not, so mismatch figures are taken only from the sign-off tool's own runs.
+
 Knee too low after the controller change
    With the new controller the clamp let go at 0.13 mV at tt and 0.10 to 0.22 mV across corners, because the undegenerated input stage (gm of about 4.5 uS a side) gave the detector its release current at only 11 to 22 mV of VGA output. A first try with 1 Mohm of source degeneration on a 300 nA tail cut the transconductance tenfold, and at the 12 mV bench level the class-B cells and the W 2, L 2 mirrors carried 1 to 3 nA, too little to follow a 100 kHz half-wave (peak over mean 1.1). The stage now has 0.5 Mohm a side (two units in parallel) on a 600 nA tail, and the output diodes are four units, so IPK is half of each branch. The knee moved to 0.31 mV at tt, and the regulated VGA output to 30 to 70 mV, where the block bench now drives the rectifier.
 
@@ -125,6 +137,19 @@ Knee spread at 0 C
 
 Slicer toggling on noise
    On the listening bench the noise at ten times the receiver's own density (148 uV rms across the coil) reaches above the knee at tt and ff_hot, so the loop lets the clamp go and regulates on the noise, and the held peak follows the noise crests. A fixed floor cannot separate that case from a carrier. Raising the rising threshold to 7/8 of the held peak (three hysteresis units) halved the toggles (16 at tt, 14 at ff_hot) but cost two preamble bit errors on the wake frame at 1 mV at tt, because the threshold then sat above the chips while the held value overshot after enable. The slicer keeps one hysteresis unit, and the toggles remain.
+
+Layout
+------
+
+Comparator slowed by track coupling
+   In the first drawn controller the clamp comparator let go about 15 us late and the gate jumped about 20 mV at the hand-over, at every corner. 10 to 30 fF of coupling between long metal3 tracks at a 1 um pitch (K2 to KZ, K1 to K2, CLAMP and CLB onto VE) was the cause. The tracks are now at a 2 um pitch, the comparator comes first in both rows, and the comparator and exponentiator gates reach the middle bundle without a riser. The drawn comparator still lets go about 5 us later than the schematic's, at 28.9 against 28.5 nA of IENV at tt.
+
+Clamp chatter from the track order
+   An intermediate track order put VE, an op-amp input, between CLAMP and CLB, and the clamp chattered at release (gate slope deviation 43 %). The op-amp's nodes are now kept away from the logic nets.
+
+Metal stubs colliding in a shared bundle
+   NMOS and PMOS metal2 stubs collided where both rows reach the same track bundle of the VGA, so the PMOS source and drain stubs run on metal4. Tap distances (LU.2, LU.3) were met by adding taps wherever a device edge would pass 13 um from the last one.
+
 
 Loop dynamics
 -------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the plan reviews, with the case that fails, its severity, what was done about it, and the test or run that covers it. "Run" says whether that test has been run on the current circuit, and at which corners. The first rows come from the review of the first plan. The rows marked R2 are cases from a second reading of the plan, and the rows marked R3 come from the review of the plan as changed while building the first transistor-level receiver. The rows marked R4 come from the review of that receiver's sign-off runs, R5 from the review of the plan as changed for them, and R6 from a review of the repaired circuit against the specification and the changed plan alone, which worked each case by hand and with small single-stage ngspice runs and loop models.
+Each finding of the plan reviews, with the case that fails, its severity, what was done about it, and the test or run that covers it. "Run" says whether that test has been run on the current circuit, and at which corners. The first rows come from the review of the first plan. The rows marked R2 are cases from a second reading of the plan, and the rows marked R3 come from the review of the plan as changed while building the first transistor-level receiver. The rows marked R4 come from the review of that receiver's sign-off runs, R5 from the review of the plan as changed for them, and R6 from a review of the repaired circuit against the specification and the changed plan alone, which worked each case by hand and with small single-stage ngspice runs and loop models. In the rows from R4 on, "sign-off run" is the `.ci/run` of commit ee6cdaa on a clean clone, with the VGA and the controller extracted from their layouts.
 
 .. list-table::
    :header-rows: 1
@@ -28,9 +28,9 @@ Each finding of the plan reviews, with the case that fails, its severity, what w
    * - DR-3
      - The closed-loop attack is not tau_a / C, because the detector conducts only near the crests.
      - serious
-     - The detector is built as a slew-limited log-domain attack, and tau_a is set from the measured loop attack. The model, when it comes, is to be fitted on a rectified carrier.
-     - bench attack; model bench not built yet
-     - attack yes, tt; model no
+     - The detector's attack is proportional in the log domain (R4-2), and tau_a is checked on a rectified carrier in the detector's block bench. The model, when it comes, is to be fitted on a rectified carrier.
+     - bench attack; bench peakdet; model bench not built yet
+     - attack and peakdet yes, all corners; model no
    * - DR-4
      - Compression ahead of the VGA output shrinks the 20 to 40 mV step and spreads the attack times.
      - serious
@@ -112,15 +112,15 @@ Each finding of the plan reviews, with the case that fails, its severity, what w
    * - R3-2
      - The gm-C resistor of the output high-pass and the rectifier pair add a few mV of offset at the rectifier, and with the threshold as a fixed fraction of the held peak a carrier-off offset can hold SLICE high.
      - serious
-     - Not fixed yet. The threshold ratio was set from the typical chain (40 % of the measured on-level while SLICE is high, 60 % while low), and the offsets were not reduced.
-     - mismatch rows pattern_mismatch, pattern_mismatch_50mv and settle_mismatch
-     - yes, tt (sign-off run); listed as unmet
+     - The output high-pass is gone and the rectifier subtracts no standing current (R4-1), so no carrier-off offset reaches the slicer; the slicer comparator's own offset is under 3 % of the on-level over 8 seeds. The remaining mismatch misses come from R6-1.
+     - bench rect (row slicer_offset_mismatch); mismatch rows pattern_mismatch, pattern_mismatch_50mv and settle_mismatch
+     - yes, 8 seeds at tt (sign-off run)
    * - R3-3
      - The slew-limited attack with alpha = 11 closes in microseconds, so the carrier phase at the step and the controller lag decide the attack figures and their spread.
      - serious
-     - The attack current was halved, which meets the ring row. The spread is still unmet, and a proportional attack is not built.
-     - bench attack; a sweep of the step over the carrier phase is not built
-     - attack yes, all corners; phase sweep no
+     - The attack is proportional (R4-2), and the attack bench steps at four carrier phases and judges the worst.
+     - bench attack at four phases
+     - yes, all corners (sign-off run)
    * - R3-4
      - With a falling latency of 68 us, a sample at the sent chip centre reads every on-to-off chip as wrong.
      - serious
@@ -136,18 +136,108 @@ Each finding of the plan reviews, with the case that fails, its severity, what w
    * - R3-6
      - The 35 pA release has no leakage budget, and a short PMOS leaking into the hold at ff and 70 C would reverse it. With alpha = 11 a two-chip gap raises the gain by about 2 dB.
      - minor
-     - Not addressed yet. The devices on the hold node are at least L = 1 um.
-     - a DC leakage bench of the hold node at ff_hot and a gap bench are not built
-     - no
+     - The release is about 50 pA (tau_r 5.7 ms at ff_hot, 9 ms at tt) and the detector's block bench prints the attack path's and the preset's leakage into the hold, 9 to 13 % of the release current. With alpha = 7 a two-chip gap raises the gain 1.0 dB at tt and about 1.7 dB at ff_hot.
+     - bench peakdet (hold_leak_pct at every corner); bench gap (project row gap_gain_rise, at most 1.5 dB)
+     - yes, all corners; the gap row at ff_hot is listed as unmet
    * - R3-7
      - With no carrier, input noise settles the held value near 3 nA, and the threshold then has no floor, so SLICE can chatter.
      - minor
-     - Not addressed yet. ngspice transients carry no device noise, so no bench shows it.
-     - an active bench with a seeded noise source at the input is not built
-     - no
+     - A fixed threshold floor was added; it is not enough (R4-6).
+     - bench listen with a seeded white-noise source in series with the coil
+     - yes, all corners
    * - R3-8
      - A class-A follower cannot charge the 10 pF hold to its preset within the 50 us start-up hold.
      - minor
      - Already handled: the preset is an NMOS source follower inside a loop, with a pull-down.
      - bench settle at every corner
      - yes, all corners
+   * - R4-1
+     - The rectifier's output was the larger branch current less a replica's mean, so a few percent of mismatch gave a carrier-off offset four times the signal and 7 of 8 seeds gave no slicer edges.
+     - serious
+     - Class-B current-mode rectifier behind a DC-blocked gain stage: zero output at zero input by topology, nothing subtracted. Signal and threshold reach the slicer through mirrors of equal units.
+     - bench rect (zero_pct at every corner and over 8 seeds, rows rect_zero and rect_zero_mismatch); mismatch rows of the receiver
+     - yes, all corners and 8 seeds (sign-off run)
+   * - R4-2
+     - A slew-limited detector attack gave 44 % of attack spread at tt and 149 % at ff_hot.
+     - serious
+     - First-order log-domain attack I_A (i_in / i_env - 1) from a ratio pair, boosted eight times while clamped and below 0.6 of the knee.
+     - bench attack at four carrier phases, every corner (row attack_spread); bench peakdet (level spread)
+     - yes, all corners (sign-off run)
+   * - R4-3
+     - The lvt exponentiator left weak inversion near I_MAX, so the loop gain at 1 mV was 30 % below that at 20 mV; eight parallel copies leaked 62 nA at ff_hot.
+     - serious
+     - Eight regular-threshold PMOS units of W 5, L 8 um behind an lvt follower; gate slope within 10 % of its mean from I_MAX / 60 to I_MAX and 0.1 % leakage at zero gate drive.
+     - bench ctrl on the drawn controller (rows ctrl_gate_slope, ctrl_off_leakage, ctrl_gain_span); crossings
+     - yes, all corners, extracted; crossings run once
+   * - R4-4
+     - The rectifier pair's tail followed the VGA's gain-dependent common mode into triode at ss_cold, and the envelope range read 10.9 dB there.
+     - serious
+     - The rectifier's input is DC-blocked with its own common mode; its input devices keep about 550 to 620 mV beyond vdsat at the crest.
+     - bench rect (margin_mv, row rect_margin at ss_cold); row envelope_range
+     - yes, all corners (sign-off run)
+   * - R4-5
+     - The noise row was referred to the coil's EMF, not to the preamp input where the amplitudes are taken.
+     - minor
+     - The row keeps the larger EMF-referred figure; the bench also prints the figure referred to the preamp input through the carrier gain.
+     - bench noise (in_uv and in_preamp_uv)
+     - yes, ss_hot (sign-off run)
+   * - R4-6
+     - White noise ten times the receiver's own density toggled SLICE tens of times with no carrier.
+     - minor
+     - A fixed threshold floor of about 2.5 nA. It does not stop the toggles: the noise's crests lie above the knee, so the loop lets the clamp go and regulates on the noise, and the held value follows it.
+     - bench listen with a seeded noise source (rows listen_quiet and listen_toggles)
+     - yes, all corners; toggles listed as unmet
+   * - R4-7
+     - The VGA gave 0.93 dB of gain per dB of i_gain near 1 mV and 1.02 at 20 mV.
+     - minor
+     - A 3.9 kohm degeneration under the gain-current diode and a 50 nA standing current in the Gm1 mirror: 0.96 to 0.99 at every corner.
+     - bench vga on the drawn VGA (rows vga_law_slope_min and vga_law_slope_max, vga_gain_span); crossings
+     - yes, all corners, extracted; crossings run once
+   * - R5-1
+     - A class-B stage fed about 1 nA through small capacitors crosses its dead zone late and spikes, so peak over mean and the threshold ratio move with corner.
+     - serious
+     - A gain stage with resistor degeneration ahead of the cells, each fed through 3.9 pF into its low-impedance node; half-waves of 12 to 16 nA at 30 mV, peak over mean within 4 % of its tt value.
+     - bench rect (pm_30, pm_70, half_na); bench wake prints the threshold over the filtered on-level
+     - yes, all corners (sign-off run)
+   * - R5-2
+     - A DC-blocking capacitor charging through the rectifier at enable looks like a loud carrier and lifts the held value past the settle budget.
+     - serious
+     - While PRE is high (powered down, the preset, and short pulses after each clamp release) each class-B cell is tied to its amplifier output and each stage gate to its output, bypassing the rectifier. The VGA has no DC-blocking node left in the loop.
+     - bench settle (held value at 150 us over its value ten chips later, row enable_settle)
+     - yes, all corners (sign-off run)
+   * - R5-3
+     - The class-B stack does not fit 1.62 V with regular devices, and lvt mirrors leak back the carrier-off offset.
+     - serious
+     - lvt for the rectifying PMOS alone, regular-threshold mirrors.
+     - bench rect at ss_cold (margin) and at ff_hot and 8 seeds (zero ratio)
+     - yes, all corners and 8 seeds (sign-off run)
+   * - R5-4
+     - The knee sat near 1.2 mV, so 1 mV was clamped at ss_cold.
+     - serious
+     - The rectifier's gain stage and output ratio set the knee; 1 mV is regulated at every corner, but the knee spans 0.33 to 0.55 mV across corners, from the rectifier's resistor corner and the detector's and controller's temperature dependence.
+     - bench knee (project row knee); bench attack prints the clamp state at 1 mV
+     - yes, all corners; ss_cold listed as unmet
+   * - R6-1
+     - The VGA's output offset (up to about 225 mV over 8 seeds at I_MAX) comes from Gm1's offset current over Gm2, so it moves with i_gain during acquisition. It passes the rectifier's coupling capacitors as a step that its pseudo-resistors take milliseconds to remove, and the gain stage clips.
+     - serious
+     - Not fixed. The fix is a slow offset servo at Gm1's input or on Gm2's reference side that holds the output offset under about 30 mV in every seed, in the drawn VGA.
+     - mismatch rows envelope_mismatch, pattern_mismatch, pattern_mismatch_50mv, settle_mismatch, attack_mismatch
+     - yes, 8 seeds at tt; the misses are listed
+   * - R6-2
+     - With the knee at 0.10 to 0.22 mV the 20 to 40 mV step ran the gain 2 to 10 dB below the range where the VGA law and the exponentiator slope were checked, and the attack spread reached 229 %.
+     - serious
+     - The knee was raised to 0.33 to 0.55 mV by the rectifier's gain stage, and a loud acquisition no longer pumps the rectifier's bias because PRE pulses after each clamp release. The attack spread is now met at every corner.
+     - bench attack (row attack_spread), bench knee
+     - yes, all corners (sign-off run)
+   * - R6-3
+     - Enable to settled read 326 us at tt and 967 us at ff_hot, because the held value was carried above its settled value and only the slow release could bring it back.
+     - serious
+     - The boost is cut at 0.6 of the knee, and the detector's attack is blanked for about 10 us after each PRE pulse.
+     - bench settle (row enable_settle, held value at 150 us)
+     - yes, all corners (sign-off run)
+   * - R6-4
+     - The 1:4 divider ahead of Gm1 puts the coupling resistors' noise behind a gain of only 1.25, about 55 uV at the preamp input at ss and 70 C.
+     - minor
+     - Not changed. The row is met with less margin than planned.
+     - bench noise (each contributor)
+     - yes, ss_hot (sign-off run)

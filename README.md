@@ -1,42 +1,63 @@
 # ARGIL
 
-ARGIL is a 100 kHz wake-up receiver hard macro for SKY130 at 1.8 V (1.62 to 1.98 V, 0 to 70 C). A resonant coil (Q = 10) sits across INP and INN. The receiver amplifies the on-off keyed carrier, holds its output envelope nearly constant over a 34 dB input range with a log-linear gain loop, slices the envelope into data, and raises an interrupt when a 16-bit Manchester wake pattern (4 kbit/s, 125 us chips) arrives. The preamp, VGA, rectifier, peak detector, gain controller, slicer and bias are transistor-level xschem schematics on the SKY130 devices, and the wake-pattern correlator is synthesisable SystemVerilog.
+ARGIL is a 100 kHz wake-up receiver hard macro for SKY130 at 1.8 V (1.62 to 1.98 V, 0 to 70 C). A resonant coil (Q = 10) sits across INP and INN. The receiver amplifies the on-off keyed carrier, holds its output envelope nearly constant over a 34 dB input range with a log-linear gain loop, slices the envelope into data, and raises an interrupt when a 16-bit Manchester wake pattern (4 kbit/s, 125 us chips) arrives. The preamp, VGA, rectifier, peak detector, gain controller, slicer and bias are transistor-level xschem schematics on the SKY130 devices, the VGA and the controller are drawn in Magic, and the wake-pattern correlator is synthesisable SystemVerilog.
 
 ```
             EN --> bias --> reference currents, VCMI (= INN), ENB to every block
                       |
- coil ==+== INP --> preamp --> (1:4 C divider) --> vga --> (HP) --> rect --+--> peakdet --+--> ctrl --> i_gain --> vga
- (Q=10) +== INN     14 dB                           Gm1/Gm2   tau 7 us  |i|  |   held log   |   log, x11, exp, hard min
-                                                                           |              +--> threshold --+
-                                                                           +--> RC filter --------------------+--> slicer --> SLICE --> correlator --> IRQ
+ coil ==+== INP --> preamp --> (1:4 C divider) --> vga --> rect --+--> peakdet --+--> ctrl --> i_gain --> vga
+ (Q=10) +== INN     14 dB                          Gm1/Gm2  (C) x4 |i| | held log  |  log, x7, exp, hard min
+                                                                    |   PRE ------>| (rect held at enable)
+                                                                    |              +--> threshold --+
+                                                                    +--> RC filter -----------------+--> slicer --> SLICE --> correlator --> IRQ
 ```
 
-The gain loop follows i_gain = min(I_MAX, I_E (i_env / I_E)^-alpha) with alpha = R2/R1 = 11, so the output envelope goes as the input to the power 1/12. The detector's attack is a fixed current steered into a 10 pF hold in the log domain, so its speed in dB per microsecond does not depend on level.
+The gain loop follows i_gain = min(I_MAX, I_G0 (i_env / I_E)^-alpha) with alpha = R2/R1 = 7, so the output envelope goes as the input to the power 1/8. The rectifier takes the VGA output through 53 fF coupling capacitors into a resistor-loaded gain stage with its own common mode, and two class-B current-mode cells give the magnitude, so its output is zero at zero input and mismatch only scales it. The peak detector is a first-order log-domain filter: while the rectified current i_in is above the held i_env it charges the hold with I_A (i_in / i_env - 1), so its attack in the log domain has one time constant set by a bias current and does not depend on level. The exponentiating transistor is eight regular-threshold PMOS units of W 5, L 8 um in weak inversion, and the VGA's gain law is held within 0.96 to 0.99 dB per dB of i_gain by a small degeneration under its gain-current diode. While the detector presets its hold after enable, and in short pulses after each clamp release, its PRE output holds the rectifier's coupling nodes at their operating point.
 
 ## Results
 
-All figures below come from one run: `.ci/run` on a clean clone of the commit that carries this README, which ran `signoff run signoff/argil.toml` (schematic netlists, no layout yet). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 70 C) and ff_hot (ff, 1.98 V, 70 C).
+Every figure below comes from one run: `.ci/run` on a clean clone of commit ee6cdaa with an empty HOME, which ran `signoff run signoff/argil.toml` in 31 minutes on 8 cores. The VGA and the controller were simulated from their extracted layouts and every other block from its schematic (the sign-off tool's table calls such a mixed run schematic). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 70 C) and ff_hot (ff, 1.98 V, 70 C).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | met |
 |---|---|---|---|---|---|---|
-| active current, amp 0 / 1 mV / 50 mV | at most 8 uA at tt | 5.21 / 5.11 / 3.46 uA | | | | yes |
-| power-down current | at most 50 nA at tt (200 nA at ff_hot, stretch) | 1.25 nA | | | 41.8 nA | yes |
-| enable to settled slicer output, 1 mV | at most 200 us | 37.2 us | 57.8 us | 52.6 us | 41.4 us | yes |
-| output envelope change, 1 to 50 mV | at most 6 dB | 3.30 dB | 10.86 dB | 3.88 dB | 4.25 dB | no, ss_cold |
-| attack spread, 1 to 2 mV against 20 to 40 mV | at most 30 % | 44.1 % | 22.4 % | 47.6 % | 149 % | no |
-| loop ring | at most 1 dB | 0.09 dB | 0.81 dB | 0.01 dB | 0.00 dB | yes |
-| input noise, 50 to 200 kHz (estimate from .noise) | at most 80 uV at ss_hot | | | 58.6 uV | | yes |
-| bit errors of the wake frame, preamble included, 1 mV | 0 | 0 | 0 | 0 | 0 | yes |
+| active current, amp 0 / 1 mV / 50 mV | at most 8 uA at tt | 6.17 / 4.93 / 4.25 uA | | | | yes |
+| power-down current | at most 50 nA at tt (200 nA at ff_hot, stretch) | 1.11 nA | | | 12.6 nA | yes |
+| enable to settled slicer output, 1 mV | at most 200 us | 188.9 us | 93.6 us | 13.5 us | 4.6 us | yes |
+| output envelope change, 1 to 50 mV | at most 6 dB | 3.51 dB | 3.38 dB | 3.57 dB | 3.64 dB | yes |
+| attack spread, worst of four carrier phases | at most 30 % | 9.65 % | 0.69 % | 19.0 % | 19.4 % | yes |
+| loop ring | at most 1 dB | 0.001 dB | 0.000 dB | 0.001 dB | 0.001 dB | yes |
+| largest small-step overshoot of a loop amplifier | at most 20 % | 5.23 % | 5.24 % | 5.24 % | 5.23 % | yes |
+| input noise, 50 to 200 kHz, at ss_hot (estimate from .noise) | at most 80 uV | | | no value | | no, see the pending list |
+| bit errors of the wake frame, 1 mV | 0 | 0 | 0 | 0 | 0 | yes |
 | wake detected, 1 and 50 mV, cold enable | detected | yes | yes | yes | yes | yes |
 | wake detected, 2.5, 5, 10 and 20 mV (review case) | detected | yes | yes | yes | yes | yes |
-| wake detected, 0.5 mV (stretch) | detected | yes | no, 4 bit errors in the preamble | yes | no, 1 bit error in the preamble | no |
+| wake detected, 0.5 mV (stretch) | detected | yes | yes | yes | yes | yes |
 | bias start-up | at most 50 us | 18.8 us | 20.4 us | 20.9 us | 18.0 us | yes |
+| gain rise over a two-chip gap (review case) | at most 1.5 dB | 0.71 dB | 0.36 dB | 0.16 dB | 1.29 dB | yes |
+| knee (review case) | 0.25 to 0.5 mV | 0.398 mV | 0.548 mV | 0.418 mV | 0.328 mV | no, ss_cold |
+| slicer toggles on noise alone, ten times the receiver's density (review case) | 0 | 38 | 28 | 32 | 50 | no |
+| wake at 1 mV, 8 fixed seeds at tt | detected | 5 of 8 | | | | no |
+| wake at 50 mV, 8 fixed seeds at tt (review case) | detected | 8 of 8 | | | | yes |
+| envelope change, 8 seeds at tt | at most 6 dB | 3.29 to 10.2 dB | | | | no, 3 seeds |
+| attack spread, 8 seeds at tt | at most 30 % | 7.7 to 84.6 % | | | | no, 3 seeds |
 | correlator bench failures and unknown outputs after reset (Icarus) | 0 and 0 | 0 and 0 | | | | yes |
-| mismatch rows (8 fixed seeds at tt) | as above | | | | | no |
 
-The mismatch rows fail because carrier-off offsets in the rectifier and the slicer hold SLICE high or low in most samples. The stability bench, the envelope model, the correlator's OpenROAD flow, the layouts and the planted faults are not built yet. `doc/wake_1mv.png` (SLICE and IRQ over the frame at 1 mV, tt) and `doc/envelope.png` (VGA output envelope against input level, tt) are drawn by `make plots` from the runs of that same sign-off.
+The block rows of the same run were all met at every corner: the VGA's law 0.965 to 0.993 dB per dB of gain current, the exponentiator's gate slope within 9.2 % of its mean, the rectifier's output with the carrier off at most 2.6 % of its output at 30 mV (0.9 % over 8 seeds), its peak over mean 1.56 to 1.66, its half-waves 11.9 to 15.8 nA, 595 mV of headroom at ss_cold, and the slicer comparator's offset at most 2.6 % of the on-level over 8 seeds. Listening, the supply current divides into bias 0.15, preamp 1.26, VGA 1.73, rectifier 0.61, detector 0.16, controller 1.67 (with the 1 uA of i_gain it sources into the VGA) and slicer 0.17 uA (schematic run of the active bench at tt, before the last rectifier change).
 
-Rows not yet met, and parts not built yet, are listed in `signoff/pending` with their reasons.
+The mismatch misses share one cause, found in the review of the repaired circuit (doc/design_review.rst, R6-1): the VGA's output offset moves with the gain during acquisition and reaches the rectifier's gain stage as a step. The noise row has no value because the bench's operating point now settles with the clamp off. Every unmet row and every part not built yet is listed in `signoff/pending` with its reason.
+
+## Drawn blocks
+
+The VGA and the controller are drawn by `layout/argil_vga.tcl` and `layout/argil_ctrl.tcl`, Magic scripts that place the kit's devices with the kit's generators and hand-placed wires: Gm1 and Gm2 pairs, and the controller's op-amp and comparator pairs, as interleaved unit devices with dummies at the row ends. Each has its own configuration of kind analog (`signoff/argil_vga.toml`, `signoff/argil_ctrl.toml`), and in the run above both ended in SIGNOFF PASS: zero errors in Magic's full rules and the kit's KLayout deck, an LVS match in netgen, and their rows on the extracted netlist at every corner.
+
+| block | area | row on the extracted block | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| VGA | 53,734 um² | gain span for 34 dB of gain current, at least 28 dB | 33.1 dB | 33.3 dB | 33.2 dB | 32.9 dB |
+| controller | 69,002 um² | fall of i_gain for 6 dB of IENV above the knee, at least 28 dB | 40.0 dB | 39.8 dB | 38.5 dB | 39.6 dB |
+
+`doc/argil_vga_layout.png` and `doc/argil_ctrl_layout.png` show the two layouts. The corner crossings that the specification asks for were run once for the bias, the VGA, the controller and the loop amplifiers (`doc/crossings.rst`).
+
+The schematics of the rectifier, detector, controller and slicer were rewritten for the repairs but are still drawn as label-connected devices, the VGA's is drawn with wires only in its Gm1 and Gm2 cores, input coupling and bias, and the bias and preamp schematics were not changed.
 
 ## Use
 
@@ -46,7 +67,7 @@ Rows not yet met, and parts not built yet, are listed in `signoff/pending` with 
 | `make check` | runs what CI runs (`.ci/run`): build, the test command, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make test` | the test command: the tcltest suites of the measurement code and the correlator's self-checking Icarus bench, ending in `N passed, N failed` |
 
-The project needs these tools on the machine: ngspice 45 with its Icarus co-simulation library (ivlng), xschem, Icarus Verilog, Tcl 8.6, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the specification. `.ci/run` installs the Debian packages (tcl8.6, make) and stops with a clear message when one of the others is missing. gnuplot is needed only for `make plots`.
+The project needs these tools on the machine: ngspice 45 with its Icarus co-simulation library (ivlng), xschem, Magic, Netgen, KLayout, Icarus Verilog, Tcl 8.6, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the specification. `.ci/run` installs the Debian packages (tcl8.6, make) and stops with a clear message when one of the others is missing. gnuplot is needed only for `make plots`.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list, which is not a sign-off.
 
@@ -55,10 +76,11 @@ Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means
 | folder | contents |
 |---|---|
 | `xschem/` | the seven leaf schematics, netlisted into `build/xschem/` |
+| `layout/` | the Magic scripts of the drawn VGA and controller, written into `build/layout/` by `make layout` |
 | `spice/` | `argil_rx.spice`, the receiver joining the leaves |
 | `rtl/` | the correlator and its d_cosim wrapper (one input vector, one output vector) |
-| `benches/` | the sign-off benches (ngspice decks) and their Tcl posts, and `frame.tcl`, which writes the keying waveforms into `tests/cases/` |
+| `benches/` | the sign-off benches (ngspice decks) and their Tcl posts, the block benches in `benches/blocks/`, the crossing corners in `crossings.toml`, and `frame.tcl`, which writes the keying waveforms and the seeded listening noise into `tests/cases/` |
 | `meas/` | the measurement package in Tcl |
-| `tests/` | tcltest suites, the correlator's Icarus bench, and the generated test inputs |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes, the design review table and the plot script |
+| `tests/` | tcltest suites, the correlator's Icarus bench, the generated test inputs, and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations of the receiver and of the two drawn blocks, the locked limits and the pending list |
+| `doc/` | design notes, the design review table, the corner crossings, the layout pictures and the plot script; `wake_1mv.png` and `envelope.png` are still those of the first receiver's run and are not redrawn yet |
