@@ -136,9 +136,9 @@ Each finding of the plan reviews, with the case that fails, its severity, what w
    * - R3-6
      - The 35 pA release has no leakage budget, and a short PMOS leaking into the hold at ff and 70 C would reverse it. With alpha = 11 a two-chip gap raises the gain by about 2 dB.
      - minor
-     - The release is about 50 pA (tau_r 5.7 ms at ff_hot, 9 ms at tt) and the detector's block bench prints the attack path's and the preset's leakage into the hold, 9 to 13 % of the release current. With alpha = 7 a two-chip gap raises the gain 1.0 dB at tt and about 1.7 dB at ff_hot.
-     - bench peakdet (hold_leak_pct at every corner); bench gap (project row gap_gain_rise, at most 1.5 dB)
-     - yes, all corners; the gap row at ff_hot is listed as unmet
+     - The release is about 50 pA (tau_r 5.7 ms at ff_hot, 9 ms at tt) and the detector's block bench prints the attack path's and the preset's leakage into the hold, 9 to 13 % of the release current. With alpha = 7 a two-chip gap raises the gain 0.71 dB at tt and 1.29 dB at ff_hot.
+     - bench peakdet (hold_leak_pct); bench gap (project row gap_gain_rise, at most 1.5 dB)
+     - peakdet by hand at tt, ss_cold and ff_hot (no sign-off row uses it yet); gap yes, all corners, 0.16 to 1.29 dB (sign-off run)
    * - R3-7
      - With no carrier, input noise settles the held value near 3 nA, and the threshold then has no floor, so SLICE can chatter.
      - minor
