@@ -20,6 +20,9 @@ xdut VDD 0 EN INP INN SLICE argil_rx
 * No .save and no KLU here: .save leaves .noise without its vectors, and KLU gives wrong densities.
 .control
 set num_threads=1
+* The detector's timers and pulse train have no unique DC state, so every operating point
+* below is found by 1.5 ms of transient from power-up with no carrier, as while listening.
+optran 0 0 0 1u 1.5m 0
 set wr_singlescale
 set wr_vecnames
 
