@@ -21,12 +21,10 @@ foreach run {alternating long_first} {
     set clamp [meas::column $table v(xdut.clamp)]
     # the clamp can glitch while the controller powers up, so take the first release after 10 us
     set falls [lmap e [meas::edges $t $clamp 0.9] {expr {[lindex $e 1] eq "fall" && [lindex $e 0] > 10e-6 ? [lindex $e 0] : [continue]}}]
+    puts "clamp_releases = [llength $falls]"
     if {[llength $falls]} {
         puts [format "clamp_release_us = %.1f" [expr {[lindex $falls 0] * 1e6}]]
-    } else {
-        puts "clamp_release_us = -1"
     }
-    puts "clamp_releases = [llength $falls]"
 
     # held log against the crest log over each of the first on-chips, in mV
     set vc [meas::column $table v(xdut.xpk.vc)]
