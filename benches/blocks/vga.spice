@@ -16,11 +16,6 @@ xpre VDD 0 INP INN PP PN IB_PRE ENB argil_preamp
 xvga VDDVGA 0 PP PN OUTP OUTN IGAIN IB_VGA ENB argil_vga
 xrect VDD 0 OUTP OUTN IPK ISL IB_RECT ENB 0 argil_rect
 
-* Stands for the DC-blocked input of the rectifier: 70 fF a side in series with a gate node of
-* at most half that, which loads the output with about 35 fF. Remove once argil_rect has it.
-xcp OUTP 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
-xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
-
 * ac probe of the output node
 iprobe 0 OUTP dc 0 ac 0
 
