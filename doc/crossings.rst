@@ -120,3 +120,86 @@ Run: ``signoff sim benches/crossings.toml bias vga ctrl stability --corner ss_co
      - at most 5 (plan)
 
 Every row held. Two figures leave the plan's targets, which are not rows: the VGA's output pole reaches 211 and 218 kHz at the fast-device and low-capacitance crossings, and the controller's small-step response at ss_low_rc near the knee (7.2 us) and at ff_high_rc at minimum gain (5.7 us) is slower than the plan's 5 us for the controller's internal poles. The second is kept in mind for the attack rows, which are run at the sign-off corners.
+
+Rectifier, slicer and peak detector
+-----------------------------------
+
+Run: ``signoff sim benches/crossings.toml rect peakdet --corner ss_cold_high,ff_hot_low,ss_low_rc,ff_high_rc --samples 0`` on commit eedf3ed (bias, rectifier, detector and slicer from their schematics). The rectifier bench drives the rectifier as from the VGA output at 30 and 70 mV, and its second slicer reads the comparator offset. The detector bench feeds a rectified 100 kHz current through a PMOS mirror.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_high
+     - ff_hot_low
+     - ss_low_rc
+     - ff_high_rc
+     - Limit
+   * - rectifier output with the carrier off over its output at 30 mV (%)
+     - 0.11
+     - 2.14
+     - 0.10
+     - 2.92
+     - at most 5
+   * - peak over mean at 30 mV
+     - 1.681
+     - 1.551
+     - 1.639
+     - 1.657
+     - 1.411 to 1.725
+   * - peak over mean at 70 mV
+     - 1.656
+     - 1.593
+     - 1.647
+     - 1.610
+     - 1.452 to 1.775
+   * - smallest half-wave at 30 mV (nA)
+     - 12.3
+     - 15.3
+     - 14.8
+     - 12.7
+     - at least 10
+   * - input pair headroom at 70 mV (mV)
+     - 639
+     - 521
+     - 602
+     - 532
+     - at least 50
+   * - slicer comparator offset over the on-level (%)
+     - 0.15
+     - 0.54
+     - 0.26
+     - 0.23
+     - at most 10
+   * - slicer edges on keyed 70 mV chips
+     - 4
+     - 4
+     - 4
+     - 4
+     -
+   * - detector attack time constant (us)
+     - 331
+     - 271
+     - 276
+     - 339
+     -
+   * - held value over the crest, normal and high level
+     - 0.915 and 0.906
+     - 0.948 and 0.925
+     - 0.930 and 0.922
+     - 0.902 and 0.891
+     -
+   * - release time constant (ms)
+     - 15.2
+     - 5.6
+     - 9.4
+     - 8.8
+     -
+   * - leakage into the hold over the release current (%)
+     - 16.9
+     - 7.1
+     - 10.4
+     - 10.5
+     -
+
+Every row held. The detector's own attack time constant is 271 to 339 us at the crossings, outside the plan's 100 to 150 us target, which is not a row; the loop's attack rows are run at the sign-off corners. The knee bench needs the whole receiver and was not run at the crossings.
