@@ -57,7 +57,7 @@ The VGA and the controller are drawn by `layout/argil_vga.tcl` and `layout/argil
 
 `doc/argil_vga_layout.png` and `doc/argil_ctrl_layout.png` show the two layouts. The corner crossings that the specification asks for were run once for the bias, the VGA, the controller and the loop amplifiers (`doc/crossings.rst`).
 
-The schematics of the rectifier, detector, controller and slicer were rewritten for the repairs but are still drawn as label-connected devices, the VGA's is drawn with wires only in its Gm1 and Gm2 cores, input coupling and bias, and the bias and preamp schematics were not changed.
+Every leaf schematic is drawn with wires, signal from left to right between a VDD rail above and a VSS rail below, with pairs and mirrors drawn mirrored. Labels remain for ports, bulks, the enable and bias lines, and a few control nets between groups far apart on the sheet.
 
 ## Use
 
