@@ -24,8 +24,9 @@ xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
 * ac probe of the output node
 iprobe 0 OUTP dc 0 ac 0
 
-* the controller's exponentiating transistor sources i_gain
+* the controller's exponentiating transistor sources i_gain, and igfall takes most of it away in the offset step
 igain VDD IGAIN dc 1u
+igfall IGAIN 0 pwl(0 0 1 0)
 
 * detector and slicer inputs held near their operating level
 vpk IPK 0 0.5
@@ -83,10 +84,24 @@ ac lin 1 100k 100k
 let out_cap_ff = imag(1 / v(outp)) / (2 * 3.14159265 * 100k) * 1e15
 print out_cap_ff
 
-* operating point at I_MAX
+* output offset at I_MAX and at I_MAX less 34 dB, at rest
 op
 let offset_mv = (v(outp) - v(outn)) * 1000
 let i_vga_ua = -i(vddvga) * 1e6
 print offset_mv i_vga_ua
+alter igain dc = 20n
+op
+let offset_low_mv = (v(outp) - v(outn)) * 1000
+print offset_low_mv
+
+* offset step 30 us after the gain current falls from I_MAX to I_MAX less 34 dB in 1 us
+alter igain dc = 1u
+alter @igfall[pwl] = [ 0 0 50u 0 51u 980n ]
+tran 0.2u 90u
+let vout = v(outp) - v(outn)
+meas tran out_before avg vout from=40u to=50u
+meas tran out_after find vout at=81u
+let offset_step_mv = (out_after - out_before) * 1000
+print offset_step_mv
 .endc
 .end
