@@ -24,6 +24,10 @@ xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
 * ac probe of the output node
 iprobe 0 OUTP dc 0 ac 0
 
+* The offset servo's node can be held to VB for ac: the pole and node figures describe gm2 and the output
+* node alone, and the servo's high-pass would otherwise set the low-frequency reference of each.
+cservo xvga.servo xvga.vb 1e-18
+
 * the controller's exponentiating transistor sources i_gain, and igfall takes most of it away in the offset step
 igain VDD IGAIN dc 1u
 igfall IGAIN 0 pwl(0 0 1 0)
@@ -61,6 +65,7 @@ wrdata law.dat gains
 
 * Gm1 gates to output at I_MAX, for the pole and the tanh scale
 alter igain dc = 1u
+alter cservo 1
 ac dec 40 1k 10meg
 let vga = db(v(outp) - v(outn)) - db(v(xvga.g1p) - v(xvga.g1n))
 wrdata pole.dat vga
@@ -85,6 +90,7 @@ let out_cap_ff = imag(1 / v(outp)) / (2 * 3.14159265 * 100k) * 1e15
 print out_cap_ff
 
 * output offset at I_MAX and at I_MAX less 34 dB, at rest
+alter cservo 1e-18
 op
 let offset_mv = (v(outp) - v(outn)) * 1000
 let i_vga_ua = -i(vddvga) * 1e6
