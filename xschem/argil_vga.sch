@@ -569,14 +569,19 @@ N 3900 -20 3960 -20 {lab=SERVO}
 N 3900 -20 3900 200 {lab=SERVO}
 N 3900 200 3820 200 {lab=SERVO}
 N 3820 200 3820 270 {lab=SERVO}
-N 3960 -20 3960 30 {lab=SERVO}
 N 3960 -20 4080 -20 {lab=SERVO}
 N 4080 -20 4080 20 {lab=SERVO}
 N 4080 -20 4160 -20 {lab=SERVO}
 C {lab_pin.sym} 4160 -20 2 0 {name=l119 sig_type=std_logic lab=SERVO}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3960 60 0 0 {name=Cs model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3960 60 0 0 {name=Cs model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 3960 -20 3960 0 {lab=SERVO}
+N 3960 0 3960 30 {lab=SERVO}
+N 3960 0 4000 0 {lab=SERVO}
+N 4000 0 4000 100 {lab=SERVO}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 130 0 0 {name=Cs2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4000 160 0 0 {name=l128 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 3960 90 0 0 {name=l120 sig_type=std_logic lab=VB}
-T {4 pF to VB: the servo starts from zero correction while VB comes up at enable} 3960 120 0 0 0.15 0.15 {}
+T {two 30 x 30 units, 3.7 pF to VB: the servo starts from zero correction while VB comes up at enable} 4040 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4060 50 0 0 {name=Mpd6 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4040 50 0 0 {name=l121 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 4080 50 2 0 {name=l122 sig_type=std_logic lab=VSS}
