@@ -128,9 +128,9 @@ proc mim {name w bundle top bottom} {
 }
 
 # nets of each bundle, in track order from the rows outwards
-set tracks(low) {ENB NB IGAIN G1N G1P VB VK S2A S2B SG VSS SERVO D4C D2S D2T VDD}
-set tracks(middle) {OUTP OUTN VSS EN NB VB VK IGAIN SG T1 C1A C1B S2A S2B D2 VDD IB SB SK T3 T4 T5 D4A D4B D4C SERVO D2S D2T}
-set tracks(high) {ENB EN IB VB VK OUTN D2 INP INN G1P G1N VSS D4A D4B SERVO}
+set tracks(low) {ENB NB IGAIN G1N G1P VB VK S2A S2B SG VSS SERVO D4C D2S D2T VDD BOOST}
+set tracks(middle) {OUTP OUTN VSS EN NB VB VK IGAIN SG T1 C1A C1B S2A S2B D2 VDD IB SB SK T3 T4 T5 D4A D4B D4C SERVO D2S D2T T6 BOOST}
+set tracks(high) {ENB EN IB VB VK OUTN D2 INP INN G1P G1N VSS D4A D4B SERVO BOOST}
 
 set pitch 1.0
 foreach index [lsearch -all $tracks(low) *] {
@@ -215,6 +215,12 @@ tap n
 mos n xM4g sky130_fd_pr__nfet_01v8 1 8 D4C D4C VSS
 mos n xM4h sky130_fd_pr__nfet_01v8 1 8 SERVO D4C VSS
 tap n
+
+# enable boost of the servo tail and its timer
+mos n xM4w sky130_fd_pr__nfet_01v8 1 1 T4 BOOST T6
+mos n xM4s sky130_fd_pr__nfet_01v8 0.42 4 T6 NB VSS
+mos n xM4k sky130_fd_pr__nfet_01v8 1 8 BOOST NB VSS
+tap n
 mos n xMi1 sky130_fd_pr__nfet_01v8 0.42 0.5 EN ENB VSS
 mos n xMpd2 sky130_fd_pr__nfet_01v8 0.42 0.5 NB ENB VSS
 mos n xMpd3b sky130_fd_pr__nfet_01v8 0.42 0.5 VB ENB VSS
@@ -261,6 +267,7 @@ mos p xMi2 sky130_fd_pr__pfet_01v8 0.42 0.5 EN ENB VDD
 mos p xMpd1 sky130_fd_pr__pfet_01v8 0.42 0.5 IB EN VDD
 mos p xMs4 sky130_fd_pr__pfet_01v8 1 0.5 SB ENB VDD
 mos p xMs6 sky130_fd_pr__pfet_01v8 1 0.5 SK ENB VDD
+mos p xMpd7 sky130_fd_pr__pfet_01v8 0.42 0.5 BOOST EN VDD
 tap p
 
 # servo mirrors
@@ -287,6 +294,7 @@ mim xCrb 22 high VB VSS
 mim xCrk 22 high VK VSS
 mim xCs 30 high SERVO VB
 mim xCs2 30 high SERVO VB
+mim xCb 18 high BOOST VSS
 
 # stubs to the tracks: met2 from the devices, met4 from the capacitors
 foreach item $terminals {

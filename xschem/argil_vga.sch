@@ -543,7 +543,9 @@ N 3520 180 3520 220 {lab=T4}
 N 3080 220 3200 220 {lab=T4}
 N 3200 220 3300 220 {lab=T4}
 N 3300 220 3400 220 {lab=T4}
-N 3400 220 3520 220 {lab=T4}
+N 3400 220 3480 220 {lab=T4}
+N 3480 220 3520 220 {lab=T4}
+N 3480 220 3480 250 {lab=T4}
 N 3300 220 3300 250 {lab=T4}
 C {sky130_fd_pr/nfet_01v8.sym} 3280 280 0 0 {name=M4t W=0.42 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3260 280 0 0 {name=l112 sig_type=std_logic lab=NB}
@@ -561,7 +563,8 @@ T {W 1 L 8 mirror: 1 mV of offset, and a pole it shares with half the signal onl
 N 3300 400 3300 440 {lab=VSS}
 N 3680 330 3680 440 {lab=VSS}
 N 3820 330 3820 440 {lab=VSS}
-N 3300 440 3680 440 {lab=VSS}
+N 3300 440 3480 440 {lab=VSS}
+N 3480 440 3680 440 {lab=VSS}
 N 3680 440 3820 440 {lab=VSS}
 C {lab_pin.sym} 3300 440 0 0 {name=l118 sig_type=std_logic lab=VSS}
 N 3380 -20 3900 -20 {lab=SERVO}
@@ -587,3 +590,32 @@ C {lab_pin.sym} 4040 50 0 0 {name=l121 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 4080 50 2 0 {name=l122 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4080 80 2 0 {name=l123 sig_type=std_logic lab=VSS}
 T {held at VSS with VB while off, so Cs holds no charge at enable} 4100 10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3460 280 0 0 {name=M4w W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3440 280 0 0 {name=l129 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 3480 280 2 0 {name=l130 sig_type=std_logic lab=VSS}
+N 3480 310 3480 340 {lab=T6}
+C {sky130_fd_pr/nfet_01v8.sym} 3460 370 0 0 {name=M4s W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3440 370 0 0 {name=l131 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 3480 370 2 0 {name=l132 sig_type=std_logic lab=VSS}
+N 3480 400 3480 440 {lab=VSS}
+T {about 12 nA more tail while BOOST is high, so the servo settles within the detector's preset} 3500 480 0 0 0.15 0.15 {}
+T {enable boost of the servo tail} 4200 -340 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4260 -140 0 0 {name=Mpd7 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4240 -140 0 0 {name=l133 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 4280 -140 2 0 {name=l134 sig_type=std_logic lab=VDD}
+N 4280 -170 4280 -240 {lab=VDD}
+C {lab_pin.sym} 4280 -240 2 0 {name=l135 sig_type=std_logic lab=VDD}
+T {BOOST at VDD while off} 4300 -200 0 0 0.15 0.15 {}
+N 4280 -110 4280 80 {lab=BOOST}
+N 4280 80 4280 230 {lab=BOOST}
+N 4280 80 4360 80 {lab=BOOST}
+N 4360 80 4360 110 {lab=BOOST}
+N 4200 80 4280 80 {lab=BOOST}
+C {lab_pin.sym} 4200 80 0 0 {name=l136 sig_type=std_logic lab=BOOST}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4360 140 0 0 {name=Cb model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4360 170 0 0 {name=l137 sig_type=std_logic lab=VSS}
+T {0.7 pF discharged by 25 nA: the boost ends about 35 us after NB comes up} 4380 130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4260 260 0 0 {name=M4k W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4240 260 0 0 {name=l138 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 4280 260 2 0 {name=l139 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4280 290 2 0 {name=l140 sig_type=std_logic lab=VSS}
