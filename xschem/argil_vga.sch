@@ -614,7 +614,7 @@ N 4200 80 4280 80 {lab=BOOST}
 C {lab_pin.sym} 4200 80 0 0 {name=l136 sig_type=std_logic lab=BOOST}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4360 140 0 0 {name=Cb model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4360 170 0 0 {name=l137 sig_type=std_logic lab=VSS}
-T {0.7 pF discharged by 25 nA: the boost ends about 35 us after NB comes up} 4380 130 0 0 0.15 0.15 {}
+T {0.7 pF emptied by 25 nA: the boost ends about 35 us after EN at tt} 4380 130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4260 260 0 0 {name=M4k W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4240 260 0 0 {name=l138 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 4280 260 2 0 {name=l139 sig_type=std_logic lab=VSS}
