@@ -151,7 +151,7 @@ Knee too low after the controller change
    With the new controller the clamp let go at 0.13 mV at tt and 0.10 to 0.22 mV across corners, because the undegenerated input stage (gm of about 4.5 uS a side) gave the detector its release current at only 11 to 22 mV of VGA output. A first try with 1 Mohm of source degeneration on a 300 nA tail cut the transconductance tenfold, and at the 12 mV bench level the class-B cells and the W 2, L 2 mirrors carried 1 to 3 nA, too little to follow a 100 kHz half-wave (peak over mean 1.1). The stage now has 0.5 Mohm a side (two units in parallel) on a 600 nA tail, and the output diodes are four units, so IPK is half of each branch. The knee moved to 0.31 mV at tt, and the regulated VGA output to 30 to 70 mV, where the block bench now drives the rectifier.
 
 Knee spread at 0 C
-   Source degeneration left the rectifier's crest spread from ss_cold to ff_hot at 1.5 to 1 (8.6 against 12.9 nA at 30 mV), because the degeneration resistor and the bias current both follow the resistor corner. The knee itself spreads 2 to 1, and most of the remainder is temperature: ss_cold and ss_hot share their process and resistor corner but release at 0.51 and 0.34 mV, while the rectifier's crest differs by 8 % between them. Doubling the class-B amplifier current or enlarging the coupling capacitor moved the ss_cold crest by less than 2 %. The spread of 1.67 to 1 fits inside the window of 2 to 1, so the gain was moved instead. With the degeneration units at L = 880 um (0.4 Mohm a side, 18 % more transconductance) the knee read 0.340 mV at tt, 0.471 at ss_cold, 0.356 at ss_hot and 0.280 at ff_hot. The VGA's offset servo then raised the spread to 1.78 to 1 (0.487 mV at ss_cold, 0.274 at ff_hot), so the units are now L = 860 um, which gave 0.480 and 0.270 mV at those corners (signoff sim of the knee bench, VGA and controller extracted). The loop regulates the rectifier's output current, so the class-B cells carry the same currents at the regulated level as before, and the VGA output at regulation is about 15 % lower.
+   Source degeneration left the rectifier's crest spread from ss_cold to ff_hot at 1.5 to 1 (8.6 against 12.9 nA at 30 mV), because the degeneration resistor and the bias current both follow the resistor corner. The knee itself spreads 2 to 1, and most of the remainder is temperature: ss_cold and ss_hot share their process and resistor corner but release at 0.51 and 0.34 mV, while the rectifier's crest differs by 8 % between them. Doubling the class-B amplifier current or enlarging the coupling capacitor moved the ss_cold crest by less than 2 %. The spread of 1.67 to 1 fits inside the window of 2 to 1, so the gain was moved instead. With the degeneration units at L = 880 um (0.4 Mohm a side, 18 % more transconductance) the knee read 0.340 mV at tt, 0.471 at ss_cold, 0.356 at ss_hot and 0.280 at ff_hot. With the VGA's offset servo the spread grew to 1.78 to 1 (0.487 mV at ss_cold, 0.274 at ff_hot). Units of L = 860 um centred it (0.480 and 0.270 mV), but enable_settle at tt then read 222.9 us, because one chip near 220 us was sliced wrong, against 8.6 us with L = 880 um, so L = 880 um is kept (signoff sim of the knee and settle benches, VGA and controller extracted). The loop regulates the rectifier's output current, so the class-B cells carry the same currents at the regulated level as before, and the VGA output at regulation is about 15 % lower.
 
 Slicer toggling on noise
    On the listening bench the noise at ten times the receiver's own density (148 uV rms across the coil) reaches above the knee at tt and ff_hot, so the loop lets the clamp go and regulates on the noise, and the held peak follows the noise crests. A fixed floor cannot separate that case from a carrier. Raising the rising threshold to 7/8 of the held peak (three hysteresis units) halved the toggles (16 at tt, 14 at ff_hot) but cost two preamble bit errors on the wake frame at 1 mV at tt, because the threshold then sat above the chips while the held value overshot after enable. The slicer keeps one hysteresis unit, and the toggles remain.
@@ -189,3 +189,6 @@ Keying source that kept rising
 
 Noise bench settling with the clamp off
    The detector's start-up timer, its re-zero pulse train and the bias kick have no unique DC state. The noise bench's operating point at every corner settled with PRE high and CLAMP low, away from maximum gain, so its post step refused to integrate. A transient of the same deck settles within 1.5 ms with the clamp high and PRE low. The bench now finds each operating point by 1.5 ms of transient from power-up (ngspice's optran), after which the signal path sits within 10 mV of the transient's end state. The figure is 54.4 uV at ss_hot (signoff sim of the noise bench at four corners, VGA and controller extracted).
+
+Acquisition burst while the VGA's input bias settles
+   With the offset servo the VGA's output offset stays within about 4 mV, yet four of eight seeds at tt with the drawn VGA and controller gave no slicer edges at 1 mV. The settle bench with the VGA's and rectifier's nodes probed (seed 3, rectifier degeneration at L = 860 um) shows why. Gm1's input bias VB and the coupling nodes behind it are still rising 40 to 100 us after EN (0.90 to 0.97 V), because they charge several picofarads from a bias of tens of nA. In that seed the VGA output reached 378 mV peak just as the detector's preset ended, the hold was charged to 16 nA, and the loop then held the VGA output at 3 to 10 mV for the whole frame while the 9 ms release brought the hold down. Not fixed: VB and the coupling nodes must be precharged to their operating point before the preset ends.

@@ -241,3 +241,15 @@ Each finding of the plan reviews, with the case that fails, its severity, what w
      - Not changed. The row is met with less margin than planned.
      - bench noise (each contributor)
      - yes, ss_hot (sign-off run)
+   * - R7-1
+     - With the VGA's offset servo holding its output offset within about 4 mV, half of the 8 seeds at tt with the VGA and controller extracted still give no slicer edges at 1 mV. In a failing seed (seed 3, settle bench with the rectifier's and VGA's nodes probed) the VGA output reaches 378 mV peak between 40 and 80 us after EN, against 112 to 128 mV in the nominal run, while Gm1's input bias VB and the coupling nodes G1P and G1N are still rising (0.90 V at 40 us, 0.97 V at 100 us). The detector's preset ends at about 50 us, so the burst charges the hold to 16 nA, the gain falls to where the VGA output carries 3 to 10 mV, and the 9 ms release keeps it there for the rest of the frame. The plan asks every DC-blocking node in the loop to be held at its operating point until the detector's preset ends, and the VGA's input coupling is not.
+     - serious
+     - Not fixed. The fix is a precharge of VB, G1P and G1N to their operating point while the servo's start-up boost runs, or a preset that lasts until VB has settled.
+     - mismatch rows pattern_mismatch, pattern_mismatch_50mv, envelope_mismatch, attack_mismatch, settle_mismatch
+     - yes, 8 seeds at tt; the misses are listed
+   * - R7-2
+     - enable_settle at tt read 8.6 us with the rectifier's degeneration at L = 880 um and 222.9 us at L = 860 um, because one chip near 220 us was sliced wrong in the second case. The figure is the time of the last wrong chip, so a single marginal chip moves it by 200 us.
+     - minor
+     - Not changed. L = 880 um is kept, and the held value over its late value at 150 us (0.99 to 1.05) is printed beside the figure.
+     - bench settle (held_150us_ratio)
+     - yes, all corners (sign-off run)

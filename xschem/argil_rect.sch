@@ -57,16 +57,16 @@ C {lab_pin.sym} 2440 320 0 0 {name=l9 sig_type=std_logic lab=VSS}
 T {matched to XM1} 2380 262 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2750 320 1 0 {name=Ci2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 T {matched to XCi1} 2720 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1560 420 0 1 {name=R5 L=860 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1560 420 0 1 {name=R5 L=880 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1580 420 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 420 0 0 {name=R3 L=860 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 420 0 0 {name=R3 L=880 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 420 0 0 {name=l11 sig_type=std_logic lab=VSS}
 T {source, two units in parallel:} 1280 612 0 0 0.15 0.15 {}
 T {0.4 Mohm against 1/gm of about 0.1 Mohm,} 1280 626 0 0 0.15 0.15 {}
 T {sets the gain that centres the knee at every corner} 1280 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2440 420 0 0 {name=R6 L=860 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2440 420 0 0 {name=R6 L=880 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2420 420 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2700 420 0 1 {name=R4 L=860 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 420 0 1 {name=R4 L=880 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 420 0 1 {name=l13 sig_type=std_logic lab=VSS}
 T {matched to XR5 and XR3} 2420 612 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 520 0 1 {name=Mt1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
