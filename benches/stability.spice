@@ -16,8 +16,15 @@ xbias3 VDD 0 EN ENB3 VCMI3 IB_PRE3 IB_VGA3 IB_RECT3 IB_PK3 IB_CTRL3 IB_SL3 argil
 xpre VDD 0 VCMI1 VCMI1 PP PN IB_PRE1 ENB1 argil_preamp
 xvga VDD 0 PP PN OUTP OUTN IGAIN IB_VGA1 ENB1 argil_vga
 xrect VDD 0 OUTP OUTN IPK ISL IB_RECT1 ENB1 PRE1 argil_rect
-igain VDD IGAIN pwl(0 1u 1m 1u 1.001m 20n)
-iinject 0 OUTP pwl(0 0 0.5m 0 0.5001m 0.5n 0.8m 0.5n 0.8001m 0 1.5m 0 1.5001m 0.5n)
+igain VDD IGAIN pwl(0 1u 1m 1u 1.001m 20n 2m 20n 2.001m 1u 3m 1u 3.001m 20n)
+iinject 0 OUTP pwl(0 0 0.5m 0 0.5001m 0.5n 0.8m 0.5n 0.8001m 0 1.5m 0 1.5001m 0.5n 1.8m 0.5n 1.8001m 0)
+
+* The offset servo is held at zero correction during the gm2 steps, which it would otherwise
+* integrate away. From 2 ms it runs and takes a 0.1 nA step into its node at both gains.
+sservo xvga.servo xvga.vb freeze 0 swfreeze
+.model swfreeze sw vt=0.9 vh=0.1 ron=1k roff=1e15
+vfreeze freeze 0 pwl(0 1.8 2m 1.8 2.001m 0)
+iservo 0 xvga.servo pwl(0 0 2.5m 0 2.5001m 0.1n 3m 0.1n 3.0001m 0 3.5m 0 3.5001m 0.1n)
 vpre1 PRE1 0 0
 xdpk IPK IPK 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vsl ISL 0 0.5

@@ -9,7 +9,9 @@ set t [meas::column $table time]
 # name, trace, step time, final window
 set steps {
     vga_gm2_max   vout         0.5e-3  0.75e-3  0.8e-3
-    vga_gm2_min   vout         1.5e-3  1.9e-3   2e-3
+    vga_gm2_min   vout         1.5e-3  1.7e-3   1.8e-3
+    vga_servo_max vout         2.5e-3  2.9e-3   3e-3
+    vga_servo_min vout         3.5e-3  3.9e-3   4e-3
     ctrl_amp_max  v(xctrl.mg)  0.5e-3  0.9e-3   1e-3
     ctrl_amp_min  v(xctrl.mg)  1.5e-3  1.9e-3   2e-3
     pk_attack     v(xpk.vc)    2e-3    3.8e-3   4e-3

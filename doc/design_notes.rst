@@ -48,6 +48,24 @@ Mirror too narrow at ss_cold
 Output wiring of the drawn VGA
    Full-width output tracks gave 252 fF on the output node and a 68 kHz pole in the extracted netlist. The output devices are now clustered, gm2's gates reach the middle track bundle, and gm2's resistor is shorter, which gives 136 to 146 fF and a 128 to 174 kHz pole.
 
+Output offset that stepped with the gain
+   Gm1's offset current over gm2 put the output 104 mV below to 155 mV above its reference at I_MAX in 8 fixed seeds at tt (schematic), and a fall of i_gain from I_MAX to I_MAX less 34 dB moved it by -158 to +123 mV within 30 us. The VGA now has an offset servo. A transconductor of about 4 nA senses OUTP against OUTN on a pair of W = 1, L = 1 um units a side and integrates on 3.7 pF referred to VB. Its node SERVO drives one gate of a correction pair whose drains are the gm1 drains and whose other gate is at VB. The correction pair's tail is a 1:21 copy of i_gain, so the correction scales with the gain like the offset of gm1's pair and mirror, and stays right when i_gain moves. Over 8 fixed seeds the output now sits within 5 mV of its reference at I_MAX and at I_MAX less 34 dB.
+
+Offset servo at the input bias resistor
+   The first plan set the bias end of Rb1 from the integrator. That loop carries gm1's whole gain (40 dB at I_MAX) and the 18 kHz pole of the input coupling, so a crossing near 15 kHz needs C/Gm of about 1.6 ms. With mirrors fast enough to keep their poles above the crossing, that is about 35 pF, or a tail of 0.2 nA on 4 pF. The correction pair puts about 18 dB of gain in the loop at I_MAX instead, and leaves the coupling pole out of it.
+
+Servo at its rail at low i_gain
+   With the 1:21 copy alone as the correction pair's tail, 1 nA was left at I_MAX less 34 dB. That could not hold the part of the offset that does not scale with i_gain (about 4.5 nA from gm2 and the standing currents, nominal), so SERVO went to 0.02 V and the output sat 23 mV off. A 25 nA NB copy now runs beside the copy of i_gain. It also keeps the servo's crossing within a factor of three over the gain range: the stability bench gives a 63 % time of 8.5 us at I_MAX (crossing near 19 kHz) and 26.7 us at I_MAX less 34 dB (6 kHz), both without overshoot.
+
+Offset left by the gm2 mirror
+   An input-referred correction cannot remove the part of the offset that does not scale with i_gain, so a fall of the gain still shows it until the servo catches up. Injecting 1 mV into each gate showed the gm2 mirror (lvt W = 2, L = 4 um at 100 nA) as the largest source, about 44 mV per device at one sigma, ahead of the NB sinks (about 7 mV each) and the standing part of the gm1 mirror (13 mV). With the servo alone, the step 30 us after a 34 dB fall spread over -59 to +23 mV (sigma 32 mV). A 1 Mohm resistor under each gm2 mirror device drops 0.1 V and gives -47 to +4 mV (sigma 17 mV), with the law at 0.97 to 1.03 dB per dB. The nominal step is -14 mV, from the 100 nA sinks on OUTP working at a higher drain voltage than the gm2 tails that they return.
+
+Servo slew after enable
+   SERVO starts at VB, because its capacitor is referred to VB and both are held at VSS while powered down, so every enable starts from zero correction. At 4 nA the transconductor slews at about 1 mV/us, and a seed with 150 mV of offset at I_MAX still showed 55 to 90 mV 40 us after EN in hand-run decks. In the settle bench over 8 seeds at tt (schematic, commit 92dac69) the offset was still falling when the detector's preset ended: four seeds settled only after 467 to 716 us, because the held value was carried 7 to 10 % above its later value, and one gave no slicer edges. A timer now adds about 12 nA to the servo's tail after enable: BOOST is held at VDD while powered down and a 25 nA NB copy empties 0.7 pF, so the boost ends about 35 us after EN at tt, 55 us at ss_cold and 20 us at ff_hot (hand-run decks of the VGA alone). The same bench then gave 8.2 to 193 us in seven seeds and 708 us in one, where the held value still ends 11 % high after the clamp lets go.
+
+MIM larger than the generator draws
+   The kit's MIM generator refuses sides over 30 um, so the integrating capacitor is two 30 x 30 um units.
+
 Peak detector
 -------------
 

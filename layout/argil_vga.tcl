@@ -128,9 +128,9 @@ proc mim {name w bundle top bottom} {
 }
 
 # nets of each bundle, in track order from the rows outwards
-set tracks(low) {ENB NB IGAIN G1N G1P VB VK S2A S2B SG VSS}
-set tracks(middle) {OUTP OUTN VSS EN NB VB VK IGAIN SG T1 C1A C1B S2A S2B D2 VDD IB SB SK}
-set tracks(high) {ENB EN IB VB VK OUTN D2 INP INN G1P G1N VSS}
+set tracks(low) {ENB NB IGAIN G1N G1P VB VK S2A S2B SG VSS SERVO D4C D2S D2T VDD BOOST}
+set tracks(middle) {OUTP OUTN VSS EN NB VB VK IGAIN SG T1 C1A C1B S2A S2B D2 VDD IB SB SK T3 T4 T5 D4A D4B D4C SERVO D2S D2T T6 BOOST}
+set tracks(high) {ENB EN IB VB VK OUTN D2 INP INN G1P G1N VSS D4A D4B SERVO BOOST}
 
 set pitch 1.0
 foreach index [lsearch -all $tracks(low) *] {
@@ -168,6 +168,15 @@ mos n xM2a2 sky130_fd_pr__nfet_01v8 2 1 S2A OUTN D2 up
 mos n xD4 sky130_fd_pr__nfet_01v8 2 1 VSS VSS VSS
 tap n
 
+# servo pair on the outputs, ABBA between dummies
+mos n xD5 sky130_fd_pr__nfet_01v8 1 1 VSS VSS VSS
+mos n xM4a sky130_fd_pr__nfet_01v8 1 1 D4A OUTP T4 up
+mos n xM4b sky130_fd_pr__nfet_01v8 1 1 T4 OUTN D4B up
+mos n xM4b2 sky130_fd_pr__nfet_01v8 1 1 D4B OUTN T4 up
+mos n xM4a2 sky130_fd_pr__nfet_01v8 1 1 T4 OUTP D4A up
+mos n xD6 sky130_fd_pr__nfet_01v8 1 1 VSS VSS VSS
+tap n
+
 # gm1 pair, ABBA between dummies
 mos n xD1 sky130_fd_pr__nfet_01v8 20 2 VSS VSS VSS
 mos n xM1a sky130_fd_pr__nfet_01v8 20 2 C1A G1N T1
@@ -179,6 +188,14 @@ tap n
 mos n xMg sky130_fd_pr__nfet_01v8 8 4 IGAIN IGAIN SG
 mos n xMt sky130_fd_pr__nfet_01v8 8 4 T1 IGAIN VSS
 tap n
+
+# correction pair into the gm1 drains and its two tails
+mos n xM3b sky130_fd_pr__nfet_01v8 4 2 C1A VB T3
+mos n xM3a sky130_fd_pr__nfet_01v8 4 2 T3 SERVO C1B
+mos n xM3t sky130_fd_pr__nfet_01v8 1 10 T3 IGAIN VSS
+tap n
+mos n xM3f sky130_fd_pr__nfet_01v8 1 8 T3 NB VSS
+tap n
 mos n xM2t1 sky130_fd_pr__nfet_01v8 2 8 S2A NB VSS
 mos n xM2t1b sky130_fd_pr__nfet_01v8 2 8 S2A NB VSS
 tap n
@@ -189,11 +206,27 @@ mos n xMnb sky130_fd_pr__nfet_01v8 2 8 NB NB VSS
 mos n xMr3 sky130_fd_pr__nfet_01v8 1 8 VB NB VSS
 mos n xMr5 sky130_fd_pr__nfet_01v8 1 8 VK NB VSS
 tap n
+
+# servo tail and its nmos mirror
+mos n xM4t sky130_fd_pr__nfet_01v8 0.42 12 T4 NB T5
+tap n
+mos n xM4t2 sky130_fd_pr__nfet_01v8 0.42 12 T5 NB VSS
+tap n
+mos n xM4g sky130_fd_pr__nfet_01v8 1 8 D4C D4C VSS
+mos n xM4h sky130_fd_pr__nfet_01v8 1 8 SERVO D4C VSS
+tap n
+
+# enable boost of the servo tail and its timer
+mos n xM4w sky130_fd_pr__nfet_01v8 1 1 T4 BOOST T6
+mos n xM4s sky130_fd_pr__nfet_01v8 0.42 4 T6 NB VSS
+mos n xM4k sky130_fd_pr__nfet_01v8 1 8 BOOST NB VSS
+tap n
 mos n xMi1 sky130_fd_pr__nfet_01v8 0.42 0.5 EN ENB VSS
 mos n xMpd2 sky130_fd_pr__nfet_01v8 0.42 0.5 NB ENB VSS
 mos n xMpd3b sky130_fd_pr__nfet_01v8 0.42 0.5 VB ENB VSS
 mos n xMpd3c sky130_fd_pr__nfet_01v8 0.42 0.5 VK ENB VSS
 mos n xMpd4 sky130_fd_pr__nfet_01v8 0.42 0.5 IGAIN ENB VSS
+mos n xMpd6 sky130_fd_pr__nfet_01v8 0.42 0.5 SERVO ENB VSS
 tap n
 
 # tail degeneration, then the long resistors as snakes
@@ -209,6 +242,8 @@ set cursor(n) [expr {$x1 + 3.0}]
 snake xRb1 16 125 G1P VB
 snake xRb2 16 125 G1N VB
 snake xRs2 56 125 S2A S2B
+snake xR2c 8 125 D2S VDD
+snake xR2d 8 125 D2T VDD
 
 # pmos row, output side first
 set cursor(p) 0.0
@@ -219,8 +254,8 @@ tap p
 mos p xM1d sky130_fd_pr__pfet_01v8_lvt 4 10 VDD OUTN OUTP
 mos p xMpd5 sky130_fd_pr__pfet_01v8 0.42 0.5 OUTP EN OUTN
 tap p
-mos p xM2c sky130_fd_pr__pfet_01v8_lvt 2 4 D2 D2 VDD
-mos p xM2d sky130_fd_pr__pfet_01v8_lvt 2 4 VDD D2 OUTP
+mos p xM2c sky130_fd_pr__pfet_01v8_lvt 2 4 D2 D2 D2S
+mos p xM2d sky130_fd_pr__pfet_01v8_lvt 2 4 D2T D2 OUTP
 tap p
 mos p xMb sky130_fd_pr__pfet_01v8_lvt 2 4 IB IB VDD
 mos p xMb2 sky130_fd_pr__pfet_01v8_lvt 2 4 NB IB VDD
@@ -232,6 +267,15 @@ mos p xMi2 sky130_fd_pr__pfet_01v8 0.42 0.5 EN ENB VDD
 mos p xMpd1 sky130_fd_pr__pfet_01v8 0.42 0.5 IB EN VDD
 mos p xMs4 sky130_fd_pr__pfet_01v8 1 0.5 SB ENB VDD
 mos p xMs6 sky130_fd_pr__pfet_01v8 1 0.5 SK ENB VDD
+mos p xMpd7 sky130_fd_pr__pfet_01v8 0.42 0.5 BOOST EN VDD
+tap p
+
+# servo mirrors
+mos p xM4c sky130_fd_pr__pfet_01v8 2 4 D4A D4A VDD
+mos p xM4d sky130_fd_pr__pfet_01v8 2 4 VDD D4A SERVO
+tap p
+mos p xM4e sky130_fd_pr__pfet_01v8 2 4 D4B D4B VDD
+mos p xM4f sky130_fd_pr__pfet_01v8 2 4 VDD D4B D4C
 tap p
 
 # one well under the whole pmos row
@@ -248,6 +292,9 @@ mim xCc1 22 high INP G1P
 mim xCc2 22 high INN G1N
 mim xCrb 22 high VB VSS
 mim xCrk 22 high VK VSS
+mim xCs 30 high SERVO VB
+mim xCs2 30 high SERVO VB
+mim xCb 18 high BOOST VSS
 
 # stubs to the tracks: met2 from the devices, met4 from the capacitors
 foreach item $terminals {

@@ -19,8 +19,13 @@ xrect VDD 0 OUTP OUTN IPK ISL IB_RECT ENB 0 argil_rect
 * ac probe of the output node
 iprobe 0 OUTP dc 0 ac 0
 
-* the controller's exponentiating transistor sources i_gain
+* The offset servo's node can be held to VB for ac: the pole and node figures describe gm2 and the output
+* node alone, and the servo's high-pass would otherwise set the low-frequency reference of each.
+cservo xvga.servo xvga.vb 1e-18
+
+* the controller's exponentiating transistor sources i_gain, and igfall takes most of it away in the offset step
 igain VDD IGAIN dc 1u
+igfall IGAIN 0 pwl(0 0 1 0)
 
 * detector and slicer inputs held near their operating level
 vpk IPK 0 0.5
@@ -55,6 +60,7 @@ wrdata law.dat gains
 
 * Gm1 gates to output at I_MAX, for the pole and the tanh scale
 alter igain dc = 1u
+alter cservo 1
 ac dec 40 1k 10meg
 let vga = db(v(outp) - v(outn)) - db(v(xvga.g1p) - v(xvga.g1n))
 wrdata pole.dat vga
@@ -78,10 +84,25 @@ ac lin 1 100k 100k
 let out_cap_ff = imag(1 / v(outp)) / (2 * 3.14159265 * 100k) * 1e15
 print out_cap_ff
 
-* operating point at I_MAX
+* output offset at I_MAX and at I_MAX less 34 dB, at rest
+alter cservo 1e-18
 op
 let offset_mv = (v(outp) - v(outn)) * 1000
 let i_vga_ua = -i(vddvga) * 1e6
 print offset_mv i_vga_ua
+alter igain dc = 20n
+op
+let offset_low_mv = (v(outp) - v(outn)) * 1000
+print offset_low_mv
+
+* offset step 30 us after the gain current falls from I_MAX to I_MAX less 34 dB in 1 us
+alter igain dc = 1u
+alter @igfall[pwl] = [ 0 0 50u 0 51u 980n ]
+tran 0.2u 90u
+let vout = v(outp) - v(outn)
+meas tran out_before avg vout from=40u to=50u
+meas tran out_after find vout at=81u
+let offset_step_mv = (out_after - out_before) * 1000
+print offset_step_mv
 .endc
 .end
