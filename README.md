@@ -12,39 +12,39 @@ ARGIL is a 100 kHz wake-up receiver hard macro for SKY130 at 1.8 V (1.62 to 1.98
                                                                     +--> RC filter -----------------+--> slicer --> SLICE --> correlator --> IRQ
 ```
 
-The gain loop follows i_gain = min(I_MAX, I_G0 (i_env / I_E)^-alpha) with alpha = R2/R1 = 7, so the output envelope goes as the input to the power 1/8. The rectifier takes the VGA output through 53 fF coupling capacitors into a resistor-loaded gain stage with its own common mode, and two class-B current-mode cells give the magnitude, so its output is zero at zero input and mismatch only scales it. The peak detector is a first-order log-domain filter: while the rectified current i_in is above the held i_env it charges the hold with I_A (i_in / i_env - 1), so its attack in the log domain has one time constant set by a bias current and does not depend on level. The exponentiating transistor is eight regular-threshold PMOS units of W 5, L 8 um in weak inversion, and the VGA's gain law is held within 0.96 to 0.99 dB per dB of i_gain by a small degeneration under its gain-current diode. While the detector presets its hold after enable, and in short pulses after each clamp release, its PRE output holds the rectifier's coupling nodes at their operating point.
+The gain loop follows i_gain = min(I_MAX, I_G0 (i_env / I_E)^-alpha) with alpha = R2/R1 = 7, so the output envelope goes as the input to the power 1/8. The rectifier takes the VGA output through 53 fF coupling capacitors into a resistor-loaded gain stage with its own common mode, and two class-B current-mode cells give the magnitude, so its output is zero at zero input and mismatch only scales it. The peak detector is a first-order log-domain filter: while the rectified current i_in is above the held i_env it charges the hold with I_A (i_in / i_env - 1), so its attack in the log domain has one time constant set by a bias current and does not depend on level. The exponentiating transistor is eight regular-threshold PMOS units of W 5, L 8 um in weak inversion, and the VGA's gain law is held within 0.96 to 0.99 dB per dB of i_gain by a small degeneration under its gain-current diode. A slow servo on the VGA's outputs steers a slice of i_gain between Gm1's drains, so the output offset stays within a few mV at every gain. While the detector presets its hold after enable, and in short pulses after each clamp release, its PRE output holds the rectifier's coupling nodes at their operating point.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit ee6cdaa with an empty HOME, which ran `signoff run signoff/argil.toml` in 31 minutes on 8 cores. The VGA and the controller were simulated from their extracted layouts and every other block from its schematic (the sign-off tool's table calls such a mixed run schematic). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 70 C) and ff_hot (ff, 1.98 V, 70 C).
+Every figure below comes from one run: `.ci/run` on a clean clone of commit b39da75 with an empty HOME, which ended in SIGNOFF FAIL for `signoff/argil.toml` because enable_settle at ss_hot was not yet on the pending list. Later commits change no circuit or bench: they add that row and correct documents. The VGA and the controller were simulated from their extracted layouts and every other block from its schematic (the sign-off tool's table calls such a mixed run schematic). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 70 C) and ff_hot (ff, 1.98 V, 70 C).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | met |
 |---|---|---|---|---|---|---|
-| active current, amp 0 / 1 mV / 50 mV | at most 8 uA at tt | 6.17 / 4.93 / 4.25 uA | | | | yes |
-| power-down current | at most 50 nA at tt (200 nA at ff_hot, stretch) | 1.11 nA | | | 12.6 nA | yes |
-| enable to settled slicer output, 1 mV | at most 200 us | 188.9 us | 93.6 us | 13.5 us | 4.6 us | yes |
-| output envelope change, 1 to 50 mV | at most 6 dB | 3.51 dB | 3.38 dB | 3.57 dB | 3.64 dB | yes |
-| attack spread, worst of four carrier phases | at most 30 % | 9.65 % | 0.69 % | 19.0 % | 19.4 % | yes |
-| loop ring | at most 1 dB | 0.001 dB | 0.000 dB | 0.001 dB | 0.001 dB | yes |
-| largest small-step overshoot of a loop amplifier | at most 20 % | 5.23 % | 5.24 % | 5.24 % | 5.23 % | yes |
-| input noise, 50 to 200 kHz, at ss_hot (estimate from .noise) | at most 80 uV | | | no value | | no, see the pending list |
+| active current, amp 0 / 1 mV / 50 mV | at most 8 uA at tt | 6.25 / 4.89 / 4.29 uA | | | | yes |
+| power-down current | at most 50 nA at tt (200 nA at ff_hot, stretch) | 1.15 nA | | | 12.6 nA | yes |
+| enable to settled slicer output, 1 mV | at most 200 us | 8.6 us | 92.7 us | 473.6 us | 4.5 us | no, ss_hot |
+| output envelope change, 1 to 50 mV | at most 6 dB | 3.64 dB | 3.51 dB | 3.75 dB | 3.69 dB | yes |
+| attack spread, worst of four carrier phases | at most 30 % | 7.71 % | 3.80 % | 16.4 % | 17.7 % | yes |
+| loop ring | at most 1 dB | 0.001 dB | 0.001 dB | 0.001 dB | 0.001 dB | yes |
+| largest small-step overshoot of a loop amplifier | at most 20 % | 14.8 % | 9.95 % | 5.24 % | 16.4 % | yes |
+| input noise, 50 to 200 kHz, at ss_hot (estimate from .noise) | at most 80 uV | | | 55.4 uV | | yes |
 | bit errors of the wake frame, 1 mV | 0 | 0 | 0 | 0 | 0 | yes |
 | wake detected, 1 and 50 mV, cold enable | detected | yes | yes | yes | yes | yes |
 | wake detected, 2.5, 5, 10 and 20 mV (review case) | detected | yes | yes | yes | yes | yes |
 | wake detected, 0.5 mV (stretch) | detected | yes | yes | yes | yes | yes |
 | bias start-up | at most 50 us | 18.8 us | 20.4 us | 20.9 us | 18.0 us | yes |
-| gain rise over a two-chip gap (review case) | at most 1.5 dB | 0.71 dB | 0.36 dB | 0.16 dB | 1.29 dB | yes |
-| knee (review case) | 0.25 to 0.5 mV | 0.398 mV | 0.548 mV | 0.418 mV | 0.328 mV | no, ss_cold |
-| slicer toggles on noise alone, ten times the receiver's density (review case) | 0 | 38 | 28 | 32 | 50 | no |
+| gain rise over a two-chip gap (review case) | at most 1.5 dB | 0.90 dB | 0.54 dB | 0.33 dB | 1.41 dB | yes |
+| knee (review case) | 0.25 to 0.5 mV | 0.347 mV | 0.487 mV | 0.374 mV | 0.274 mV | yes |
+| slicer toggles on noise alone, ten times the receiver's density (review case) | 0 | 48 | 28 | 38 | 40 | no |
 | wake at 1 mV, 8 fixed seeds at tt | detected | 5 of 8 | | | | no |
-| wake at 50 mV, 8 fixed seeds at tt (review case) | detected | 8 of 8 | | | | yes |
-| envelope change, 8 seeds at tt | at most 6 dB | 3.29 to 10.2 dB | | | | no, 3 seeds |
-| attack spread, 8 seeds at tt | at most 30 % | 7.7 to 84.6 % | | | | no, 3 seeds |
+| wake at 50 mV, 8 fixed seeds at tt (review case) | detected | 7 of 8 | | | | no |
+| envelope change, 8 seeds at tt | at most 6 dB | 3.38 to 14.1 dB | | | | no, 2 seeds |
+| attack spread, 8 seeds at tt | at most 30 % | 7.4 to 2269 % | | | | no, 3 seeds |
 | correlator bench failures and unknown outputs after reset (Icarus) | 0 and 0 | 0 and 0 | | | | yes |
 
-The block rows of the same run were all met at every corner: the VGA's law 0.965 to 0.993 dB per dB of gain current, the exponentiator's gate slope within 9.2 % of its mean, the rectifier's output with the carrier off at most 2.6 % of its output at 30 mV (0.9 % over 8 seeds), its peak over mean 1.56 to 1.66, its half-waves 11.9 to 15.8 nA, 595 mV of headroom at ss_cold, and the slicer comparator's offset at most 2.6 % of the on-level over 8 seeds. Listening, the supply current divides into bias 0.15, preamp 1.26, VGA 1.73, rectifier 0.61, detector 0.16, controller 1.67 (with the 1 uA of i_gain it sources into the VGA) and slicer 0.17 uA (schematic run of the active bench at tt, before the last rectifier change).
+The block rows of the same run were all met at every corner: the VGA's law 0.964 to 0.997 dB per dB of gain current, the exponentiator's gate slope within 9.2 % of its mean, the rectifier's output with the carrier off at most 2.4 % of its output at 30 mV (1.0 % over 8 seeds), its peak over mean 1.57 to 1.66, its half-waves 14.4 to 18.7 nA, 611 mV of headroom at ss_cold, and the slicer comparator's offset at most 2.0 % of the on-level over 8 seeds.
 
-The mismatch misses share one cause, found in the review of the repaired circuit (doc/design_review.rst, R6-1): the VGA's output offset moves with the gain during acquisition and reaches the rectifier's gain stage as a step. The noise row has no value because the bench's operating point now settles with the clamp off. Every unmet row and every part not built yet is listed in `signoff/pending` with its reason.
+The VGA's offset servo holds its output offset within about 4 mV over 8 seeds, but the mismatch misses remain, from a second cause found since (doc/design_review.rst, R7-1): the VGA's input bias is still settling when the detector's preset ends, and the burst it causes charges the hold high. Enable to settled reads 473.6 us at ss_hot since the servo (R7-2). Every unmet row and every part not built yet is listed in `signoff/pending` with its reason.
 
 ## Drawn blocks
 
@@ -52,10 +52,10 @@ The VGA and the controller are drawn by `layout/argil_vga.tcl` and `layout/argil
 
 | block | area | row on the extracted block | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| VGA | 53,734 um² | gain span for 34 dB of gain current, at least 28 dB | 33.1 dB | 33.3 dB | 33.2 dB | 32.9 dB |
+| VGA | 84,963 um² | gain span for 34 dB of gain current, at least 28 dB | 33.2 dB | 33.3 dB | 33.1 dB | 33.3 dB |
 | controller | 69,002 um² | fall of i_gain for 6 dB of IENV above the knee, at least 28 dB | 40.0 dB | 39.8 dB | 38.5 dB | 39.6 dB |
 
-`doc/argil_vga_layout.png` and `doc/argil_ctrl_layout.png` show the two layouts. The corner crossings that the specification asks for were run once for the bias, the VGA, the controller and the loop amplifiers (`doc/crossings.rst`).
+`doc/argil_vga_layout.png` and `doc/argil_ctrl_layout.png` show the two layouts. The corner crossings that the specification asks for were run once for every block's shortest bench (`doc/crossings.rst`), the VGA before its offset servo.
 
 Every leaf schematic is drawn with wires, signal from left to right between a VDD rail above and a VSS rail below, with pairs and mirrors drawn mirrored. Labels remain for ports, bulks, the enable and bias lines, and a few control nets between groups far apart on the sheet.
 
