@@ -46,7 +46,10 @@ demo: all
 check: all
 	bash .ci/run
 
+# gnuplot comes from Debian, as .ci/run installs its packages
 plots: all
+	@command -v gnuplot >/dev/null || { test "$$(id -u)" = 0 && apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >/dev/null; }
+	@command -v gnuplot >/dev/null || { echo "plots: gnuplot is missing and cannot be installed without root"; exit 1; }
 	tclsh doc/plots.tcl
 
 clean:

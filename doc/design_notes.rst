@@ -190,5 +190,7 @@ Keying source that kept rising
 Noise bench settling with the clamp off
    The detector's start-up timer, its re-zero pulse train and the bias kick have no unique DC state. The noise bench's operating point at every corner settled with PRE high and CLAMP low, away from maximum gain, so its post step refused to integrate. A transient of the same deck settles within 1.5 ms with the clamp high and PRE low. The bench now finds each operating point by 1.5 ms of transient from power-up (ngspice's optran), after which the signal path sits within 10 mV of the transient's end state. The figure is 54.4 uV at ss_hot (signoff sim of the noise bench at four corners, VGA and controller extracted).
 
-Acquisition burst while the VGA's input bias settles
-   With the offset servo the VGA's output offset stays within about 4 mV, yet four of eight seeds at tt with the drawn VGA and controller gave no slicer edges at 1 mV. The settle bench with the VGA's and rectifier's nodes probed (seed 3, rectifier degeneration at L = 860 um) shows why. Gm1's input bias VB and the coupling nodes behind it are still rising 40 to 100 us after EN (0.90 to 0.97 V), because they charge several picofarads from a bias of tens of nA. In that seed the VGA output reached 378 mV peak just as the detector's preset ended, the hold was charged to 16 nA, and the loop then held the VGA output at 3 to 10 mV for the whole frame while the 9 ms release brought the hold down. Not fixed: VB and the coupling nodes must be precharged to their operating point before the preset ends.
+Boost carried past the knee under mismatch
+   With the VGA and controller extracted, seeds 3, 6 and 7 of eight at tt give no valid 1 mV frame (signoff sim of the wake bench at tt with 8 samples, commit e3b7e40). In seed 3 the preset ends at 51 us and the boosted attack lifts the hold from 0.425 V to 0.454 V in 4 us, about 8 mV/us. The boost reference VK (0.452 V) lies only 1.5 mV below this seed's knee, because the controller's op-amp offset moves the knee by a few mV of the hold, and the reference's comparator (10 nA tail) lets the boost go 2.3 us after the hold crosses VK. The controller's OS lags the hold by 1 to 2 us and its clamp comparator by another 1.5 us, so the clamp lets go with OS 73 mV above VM and the gain falls by more than 10 dB within half a microsecond. The VGA's output common mode moves with the gain, and OUTP follows it only through Gm2 (C/gm near 5 us), so the fall shows as a 340 mV differential burst that charges the hold further. The hold stops at 0.462 V, alpha turns the excess into a gain current 0.14 V lower on its gate than at the clamp (about 30 dB), and the 9 ms release keeps SLICE low for the frame. These runs also show that the earlier reading, a burst from the VGA's slowly settling input bias, was wrong: VB rises 30 mV between 25 and 100 us in passing and failing seeds alike, and the burst begins at the clamp release.
+
+   Tried on the same decks, edited by hand and run with ngspice as the sign-off runs them (seed 3 first, then all eight): a clamp comparator with four times the tail released 0.9 us after the crossing instead of 1.6 us and still failed; 1 and 3 Mohm in series with MG (a level-free pole of 1 to 3 us) left bursts of 220 and 167 mV; an ideal comparator ending the boost 15, 30 or 80 mV of OS below the knee failed, and 120 mV passed all eight seeds. A second comparator in the controller, on OS against VM less 150 mV, was drawn (DRC and LVS clean) and passed all eight seeds, but only because OS cannot fall more than 130 to 140 mV below VM, so it never asserted after the preset, and the ctrl bench found no clamp edge at ff_hot; it was dropped (design review R8). Removing the boost passed all eight seeds but gave enable_settle 453.7 us at ss_cold and 306.3 us at ss_hot. VK at 0.3 of the knee left one bit error in seed 3. A VK comparator with five times the current failed seeds 3 and 6 and gave 341.5 us at ss_cold. Not fixed: the boost has to end a set fraction below the controller's own knee, decided ahead of the op-amp's lag (GL against a replica of the knee), or the preset has to track the knee closely enough that no boost is needed.

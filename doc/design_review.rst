@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the plan reviews, with the case that fails, its severity, what was done about it, and the test or run that covers it. "Run" says whether that test has been run on the current circuit, and at which corners. The first rows come from the review of the first plan. The rows marked R2 are cases from a second reading of the plan, and the rows marked R3 come from the review of the plan as changed while building the first transistor-level receiver. The rows marked R4 come from the review of that receiver's sign-off runs, R5 from the review of the plan as changed for them, and R6 from a review of the repaired circuit against the specification and the changed plan alone, which worked each case by hand and with small single-stage ngspice runs and loop models. In the rows from R4 on, "sign-off run" is the `.ci/run` of commit ee6cdaa on a clean clone, with the VGA and the controller extracted from their layouts.
+Each finding of the plan reviews, with the case that fails, its severity, what was done about it, and the test or run that covers it. "Run" says whether that test has been run on the current circuit, and at which corners. The first rows come from the review of the first plan. The rows marked R2 are cases from a second reading of the plan, and the rows marked R3 come from the review of the plan as changed while building the first transistor-level receiver. The rows marked R4 come from the review of that receiver's sign-off runs, R5 from the review of the plan as changed for them, and R6 from a review of the repaired circuit against the specification and the changed plan alone, which worked each case by hand and with small single-stage ngspice runs and loop models. R7 rows come from the mismatch runs of the drawn receiver. R8 rows come from a review of a proposed second clamp comparator against the specification and that plan alone, worked by hand, with an envelope model of the loop in Python and with small ngspice runs; the proposal was dropped. In the rows from R4 on, "sign-off run" is the `.ci/run` of commit ee6cdaa on a clean clone, with the VGA and the controller extracted from their layouts.
 
 .. list-table::
    :header-rows: 1
@@ -242,10 +242,10 @@ Each finding of the plan reviews, with the case that fails, its severity, what w
      - bench noise (each contributor)
      - yes, ss_hot (sign-off run)
    * - R7-1
-     - With the VGA's offset servo holding its output offset within about 4 mV, half of the 8 seeds at tt with the VGA and controller extracted still give no slicer edges at 1 mV. In a failing seed (seed 3, settle bench with the rectifier's and VGA's nodes probed) the VGA output reaches 378 mV peak between 40 and 80 us after EN, against 112 to 128 mV in the nominal run, while Gm1's input bias VB and the coupling nodes G1P and G1N are still rising (0.90 V at 40 us, 0.97 V at 100 us). The detector's preset ends at about 50 us, so the burst charges the hold to 16 nA, the gain falls to where the VGA output carries 3 to 10 mV, and the 9 ms release keeps it there for the rest of the frame. The plan asks every DC-blocking node in the loop to be held at its operating point until the detector's preset ends, and the VGA's input coupling is not.
+     - With the VGA's offset servo holding its output offset within about 4 mV, seeds 3, 6 and 7 of eight at tt with the VGA and controller extracted give no valid 1 mV frame. First read as a burst from Gm1's slowly settling input bias; runs with the VGA's, rectifier's, detector's and controller's nodes probed (wake decks of seeds 1 and 3, commit e3b7e40) showed otherwise. The boosted attack lifts the hold at about 8 mV/us, the boost reference VK sits within 1.5 mV of seed 3's knee (the controller's op-amp offset moves the knee), and the boost and clamp comparators let go 2.3 and 1.6 us late while OS lags the hold by 1 to 2 us. The clamp releases with OS 73 mV above VM, the gain falls by more than 10 dB in half a microsecond, the VGA turns the output common-mode slew into a 340 mV differential burst, and the hold settles far above its regulated value for the 9 ms release.
      - serious
-     - Not fixed. The fix is a precharge of VB, G1P and G1N to their operating point while the servo's start-up boost runs, or a preset that lasts until VB has settled.
-     - mismatch rows pattern_mismatch, pattern_mismatch_50mv, envelope_mismatch, attack_mismatch, settle_mismatch
+     - Not fixed. Tried: faster clamp comparator, a 1 to 3 us pole on MG, ideal early boost ends (only 120 mV of OS or more passed), a second clamp comparator (R8), no boost (8 of 8 seeds, but enable_settle 453.7 us at ss_cold), VK at 0.3 of the knee, a faster VK comparator (design notes, "Boost carried past the knee under mismatch"). The fix needs a boost end referred to the controller's own knee ahead of the op-amp's lag, or a preset that tracks the knee.
+     - mismatch rows pattern_mismatch, pattern_mismatch_50mv, envelope_mismatch, attack_mismatch, settle_mismatch; bench settle (clamp_release_us, held_150us_ratio)
      - yes, 8 seeds at tt; the misses are listed
    * - R7-2
      - enable_settle at tt read 8.6 us with the rectifier's degeneration at L = 880 um and 222.9 us at L = 860 um, because one chip near 220 us was sliced wrong in the second case. The figure is the time of the last wrong chip, so a single marginal chip moves it by 200 us.
@@ -253,3 +253,45 @@ Each finding of the plan reviews, with the case that fails, its severity, what w
      - Not changed. L = 880 um is kept, and the held value over its late value at 150 us (0.99 to 1.05) is printed beside the figure.
      - bench settle (held_150us_ratio)
      - yes, all corners (sign-off run)
+   * - R8-1
+     - A 1 mV frame after several milliseconds of quiet: the hold has released below the second comparator's threshold, so the boost is on when the carrier starts. At that threshold the hold rises 2.2 to 2.8 times faster than at the knee, its 21 mV of margin lasts about 1 us, less than the op-amp's lag, and the new comparator adds its own 1 to 1.5 us. The envelope model puts the equivalent ideal early end at 10 to 100 mV of OS, no better than the 80 mV that failed, and the rectified signal then stays under half the held peak for 1.1 to 1.8 ms.
+     - serious
+     - The second comparator was dropped. The same case applies to the present boost, whose reference VK is a bias-current copy: a boost end referred to the controller's knee ahead of the op-amp (GL against a replica of the knee) or no boost at all, with a preset that tracks the knee.
+     - none yet; a wake run after a quiet lead-in is not built
+     - no
+   * - R8-2
+     - With CLAMP moved to the early comparator, the attack bench's clamp state at 1 mV would read "regulated" for any knee up to 1.9 mV.
+     - serious
+     - Moot, the second comparator was dropped; CLAMP still reports the clamp itself.
+     - attack bench (clamp state at 1 mV)
+     - yes, all corners (sign-off run)
+   * - R8-3
+     - After a cold enable the preset leaves OS within 150 mV of VM, so the early comparator never asserts and a cold-enable rerun passes because the boost is off, not because it ends early. Confirmed in simulation: OS floors 130 to 140 mV below VM at tt and 128 mV at ff_hot.
+     - minor
+     - The second comparator was dropped (design notes, "Boost carried past the knee under mismatch").
+     - ctrl bench at ff_hot (no clamp edge with the second comparator)
+     - yes, four corners, with the dropped circuit
+   * - R8-4
+     - The PMOS pair of the early comparator keeps only 0.10 to 0.15 V of tail headroom at sf and ss, 1.62 V, with VMD at 0.43 to 0.66 V.
+     - minor
+     - Moot, the second comparator was dropped.
+     - none
+     - no
+   * - R8-5
+     - Listening to noise alone, the hold rides the noise crests near the early threshold, and a comparator without hysteresis would toggle the boost on noise.
+     - note
+     - Moot for the dropped comparator.
+     - bench listen (row listen_quiet)
+     - yes, all corners (sign-off run)
+   * - R8-6
+     - The shift of the early threshold, a bias current times a res_high_po, tracks the thermal voltage only if the bias cell runs in weak inversion.
+     - note
+     - Moot, the second comparator was dropped.
+     - none
+     - no
+   * - R8-7
+     - The early comparator's internal nodes must be driven while powered down, or its inverter draws crossbar current.
+     - note
+     - Moot, the second comparator was dropped. The drawn version pulled its second stage low while powered down.
+     - bench pd
+     - no

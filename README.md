@@ -14,6 +14,8 @@ ARGIL is a 100 kHz wake-up receiver hard macro for SKY130 at 1.8 V (1.62 to 1.98
 
 The gain loop follows i_gain = min(I_MAX, I_G0 (i_env / I_E)^-alpha) with alpha = R2/R1 = 7, so the output envelope goes as the input to the power 1/8. The rectifier takes the VGA output through 53 fF coupling capacitors into a resistor-loaded gain stage with its own common mode, and two class-B current-mode cells give the magnitude, so its output is zero at zero input and mismatch only scales it. The peak detector is a first-order log-domain filter: while the rectified current i_in is above the held i_env it charges the hold with I_A (i_in / i_env - 1), so its attack in the log domain has one time constant set by a bias current and does not depend on level. The exponentiating transistor is eight regular-threshold PMOS units of W 5, L 8 um in weak inversion, and the VGA's gain law is held within 0.96 to 0.99 dB per dB of i_gain by a small degeneration under its gain-current diode. A slow servo on the VGA's outputs steers a slice of i_gain between Gm1's drains, so the output offset stays within a few mV at every gain. While the detector presets its hold after enable, and in short pulses after each clamp release, its PRE output holds the rectifier's coupling nodes at their operating point.
 
+The datasheet, `doc/datasheet.rst`, describes the macro for its user: pins, operating conditions, electrical characteristics over the corners, noise and application.
+
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit b39da75 with an empty HOME, which ended in SIGNOFF FAIL for `signoff/argil.toml` because enable_settle at ss_hot was not yet on the pending list. Later commits change no circuit or bench: they add that row and correct documents. The VGA and the controller were simulated from their extracted layouts and every other block from its schematic (the sign-off tool's table calls such a mixed run schematic). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 70 C) and ff_hot (ff, 1.98 V, 70 C).
@@ -44,7 +46,7 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit b39d
 
 The block rows of the same run were all met at every corner: the VGA's law 0.964 to 0.997 dB per dB of gain current, the exponentiator's gate slope within 9.2 % of its mean, the rectifier's output with the carrier off at most 2.4 % of its output at 30 mV (1.0 % over 8 seeds), its peak over mean 1.57 to 1.66, its half-waves 14.4 to 18.7 nA, 611 mV of headroom at ss_cold, and the slicer comparator's offset at most 2.0 % of the on-level over 8 seeds.
 
-The VGA's offset servo holds its output offset within about 4 mV over 8 seeds, but the mismatch misses remain, from a second cause found since (doc/design_review.rst, R7-1): the VGA's input bias is still settling when the detector's preset ends, and the burst it causes charges the hold high. Enable to settled reads 473.6 us at ss_hot since the servo (R7-2). Every unmet row and every part not built yet is listed in `signoff/pending` with its reason.
+The VGA's offset servo holds its output offset within about 4 mV over 8 seeds, but the mismatch misses remain. Runs with the loop's nodes probed trace them to the detector's boosted attack (design review, R7-1): under mismatch its knee reference can sit within a few mV of the controller's knee, both comparators and the controller's op-amp lag the hold by 1.5 to 2.3 us, and the hold is carried past the knee, where alpha and the 9 ms release keep the gain far too low for the frame. Seven repairs were tried and are recorded in the design notes; removing the boost cures the eight seeds but breaks enable to settled at ss_cold. Enable to settled reads 473.6 us at ss_hot since the servo (R7-2). Every unmet row and every part not built yet is listed in `signoff/pending` with its reason.
 
 ## Drawn blocks
 
@@ -67,7 +69,7 @@ Every leaf schematic is drawn with wires, signal from left to right between a VD
 | `make check` | runs what CI runs (`.ci/run`): build, the test command, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make test` | the test command: the tcltest suites of the measurement code and the correlator's self-checking Icarus bench, ending in `N passed, N failed` |
 
-The project needs these tools on the machine: ngspice 45 with its Icarus co-simulation library (ivlng), xschem, Magic, Netgen, KLayout, Icarus Verilog, Tcl 8.6, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the specification. `.ci/run` installs the Debian packages (tcl8.6, make) and stops with a clear message when one of the others is missing. gnuplot is needed only for `make plots`.
+The project needs these tools on the machine: ngspice 45 with its Icarus co-simulation library (ivlng), xschem, Magic, Netgen, KLayout, Icarus Verilog, Tcl 8.6, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the specification. `.ci/run` installs the Debian packages (tcl8.6, make) and stops with a clear message when one of the others is missing. gnuplot is needed only for `make plots`, which installs it from Debian's packages when run as root.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list, which is not a sign-off.
 
