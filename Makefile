@@ -7,7 +7,7 @@ CASES := tests/cases/wake_frame.inc tests/cases/settle_alternating.inc tests/cas
 
 include rtl/logic.mk
 
-.PHONY: all netlist cases layout test demo check plots clean
+.PHONY: all netlist cases layout test demo check plots flow clean
 
 all: netlist logic cases layout
 
@@ -45,6 +45,10 @@ demo: all
 
 check: all
 	bash .ci/run
+
+# the correlator through the stock OpenROAD flow, in build/flow
+flow:
+	tclsh flow/flow.tcl
 
 plots: all
 	tclsh doc/plots.tcl

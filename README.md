@@ -66,8 +66,9 @@ Every leaf schematic is drawn with wires, signal from left to right between a VD
 | `make demo` | builds the netlists and the correlator, then runs the wake frame at typical at 0.5, 1 and 50 mV and prints its figures |
 | `make check` | runs what CI runs (`.ci/run`): build, the test command, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make test` | the test command: the tcltest suites of the measurement code and the correlator's self-checking Icarus bench, ending in `N passed, N failed` |
+| `make flow` | takes the correlator through the stock OpenROAD flow on sky130_fd_sc_hd in `build/flow/` and prints its routing violations, its worst slack at the slow and the fast library corner, and its cell count (the bench `flow`) |
 
-The project needs these tools on the machine: ngspice 45 with its Icarus co-simulation library (ivlng), xschem, Magic, Netgen, KLayout, Icarus Verilog, Tcl 8.6, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the specification. `.ci/run` installs the Debian packages (tcl8.6, make) and stops with a clear message when one of the others is missing. gnuplot is needed only for `make plots`.
+The project needs these tools on the machine: ngspice 45 with its Icarus co-simulation library (ivlng), xschem, Magic, Netgen, KLayout, Icarus Verilog, Tcl 8.6, GNU make, Yosys, OpenROAD and OpenSTA with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the specification. `.ci/run` installs the Debian packages (tcl8.6, make) and stops with a clear message when one of the others is missing. gnuplot is needed only for `make plots`.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list, which is not a sign-off.
 
@@ -79,6 +80,7 @@ Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means
 | `layout/` | the Magic scripts of the drawn VGA and controller, written into `build/layout/` by `make layout` |
 | `spice/` | `argil_rx.spice`, the receiver joining the leaves |
 | `rtl/` | the correlator and its d_cosim wrapper (one input vector, one output vector) |
+| `flow/` | the correlator's configuration and constraints for the stock OpenROAD flow, a routing hook that counts unrouted nets, and `flow.tcl`, which runs the flow and times the result at each library corner |
 | `benches/` | the sign-off benches (ngspice decks) and their Tcl posts, the block benches in `benches/blocks/`, the crossing corners in `crossings.toml`, and `frame.tcl`, which writes the keying waveforms and the seeded listening noise into `tests/cases/` |
 | `meas/` | the measurement package in Tcl |
 | `tests/` | tcltest suites, the correlator's Icarus bench, the generated test inputs, and the planted faults in `tests/faults/` |
