@@ -7,9 +7,9 @@ CASES := tests/cases/wake_frame.inc tests/cases/settle_alternating.inc tests/cas
 
 include rtl/logic.mk
 
-.PHONY: all netlist cases layout test demo check plots clean
+.PHONY: all netlist cases layout model test demo check plots clean
 
-all: netlist logic cases layout
+all: netlist logic cases layout model
 
 netlist: $(NETLISTS) $(SUBCKTS)
 
@@ -30,6 +30,12 @@ $(CASES): benches/frame.tcl
 	tclsh benches/frame.tcl tests/cases
 
 layout: build/layout/argil_vga.gds build/layout/argil_ctrl.gds
+
+model: build/model/argil_env.osdi
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout

@@ -1,6 +1,7 @@
 # post of the attack bench: 63% time of the gain change on the exponentiating gate, at four carrier phases
 lappend auto_path [file join [file dirname [info script]] .. meas]
 package require meas 1.0
+source [file join [file dirname [info script]] .. meas model.tcl]
 
 set dir $env(SIGNOFF_DIR)
 set phases {0 2.5 5 7.5}
@@ -10,14 +11,14 @@ proc step_figures {path step} {
     set t [meas::column $table time]
     set vin [meas::column $table vin]
     set vout [meas::column $table vout]
-    set gate [meas::smooth $t [meas::column $table v(xdut.xctrl.mg)] 10e-6]
+    set gate [meas::column $table v(xdut.xctrl.mg)]
 
     set in0 [meas::envelope $t $vin [expr {$step - 100e-6}] $step]
     set in1 [meas::envelope $t $vin 2.3e-3 2.5e-3]
     set out0 [meas::envelope $t $vout [expr {$step - 100e-6}] $step]
     set out1 [meas::envelope $t $vout 2.3e-3 2.5e-3]
     set jump [meas::envelope $t $vout $step [expr {$step + 10e-6}]]
-    set fit [meas::gain63 $t $gate $step 2.3e-3 2.5e-3 -min_change 1e-4]
+    set fit [meas::attack_tau $t $gate $step 2.3e-3 2.5e-3]
 
     # gain change in dB from the two settled states, to put the gate overshoot in dB
     set gain_db [expr {[meas::db $in1 $in0] - [meas::db $out1 $out0]}]
