@@ -125,19 +125,26 @@ try {
     set rect_power [expr {log($crest_high / ([figure $rect crest_na] * 1e-9))
         / log([figure $rect in_high_mv] / [figure $rect in_low_mv])}]
 
-    # detector: tau_attack from its 1 dB step of rectified carrier, 1 ms settled before the step
+    # detector: tau_attack from its 1 dB step of rectified carrier, 1 ms settled before the step,
+    # and the attack pair's limit from the rate of the held log 10 to 30 us after a 26 dB step;
+    # each fit uses the other, so they are taken in turn four times, which settles both
     set tau_release [expr {[figure $peakdet tau_r_ms] * 1e-3}]
     set table [meas::read_table [file join $dir peakdet peakdet_normal.dat]]
     lassign [meas::segment [meas::column $table time] \
         [lmap value [meas::column $table i(vin)] {expr {abs($value)}}] 1e-3 3e-3] times input
-    set tau_attack [meas::fit_attack $times $input 2e-3 3e-3 \
-        [expr {[figure $peakdet attack_us] * 1e-6}] $tau_release]
-
-    # the largest excess that the attack pair passes, from the held log's rate 10 to 30 us
-    # after a 26 dB step, and IENV over ITH before the step
     set t [meas::column $slew time]
     set held [meas::smooth $t [lmap value [meas::column $slew i(vth)] {expr {abs($value)}}] 10e-6]
-    set excess_max [expr {([meas::log_rate $t $held 1.01e-3 1.03e-3] + 1 / $tau_release) * $tau_attack}]
+    set rate [meas::log_rate $t $held 1.01e-3 1.03e-3]
+    lassign [meas::segment $t [lmap value [meas::column $slew i(vin)] {expr {abs($value)}}] 0.5e-3 1.1e-3] \
+        slew_times slew_input
+    set excess_max Inf
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set tau_attack [meas::fit_attack $times $input 2e-3 3e-3 \
+            [expr {[figure $peakdet attack_us] * 1e-6}] $tau_release $excess_max]
+        set excess_max [meas::fit_limit $slew_times $slew_input 1.01e-3 1.03e-3 $rate $tau_attack $tau_release]
+    }
+
+    # IENV over ITH before the step
     set env_ratio [expr {abs([meas::mean $t [meas::column $slew i(venv)] 0.9e-3 1e-3]
         / [meas::mean $t [meas::column $slew i(vth)] 0.9e-3 1e-3])}]
 

@@ -41,9 +41,9 @@ proc meas::attack_tau {times gate t_step t_final0 t_final1} {
 }
 
 # The log-domain detector on a recorded input current, by forward Euler on the record's own
-# steps: the held log x rises at e / tau_attack while the input is above the held value,
-# e = i / exp(x) - 1 limited to about `limit` by a tanh, and falls at 1 / tau_release. It
-# starts at 0.9 of the first 10 us crest.
+# steps: the held log x rises at e / (1 + e / limit) / tau_attack while the input is above
+# the held value, e = i / exp(x) - 1, and falls at 1 / tau_release. The limit is that of a
+# tail-fed attack pair. It starts at 0.9 of the first 10 us crest.
 proc meas::detector_response {times input tau_attack tau_release {limit Inf}} {
     set caller meas::detector_response
     lassign [record $caller $times $input times input] times input
@@ -70,7 +70,7 @@ proc meas::detector_response {times input tau_attack tau_release {limit Inf}} {
         set dt [expr {$t - $previous}]
         set excess [expr {max($i * exp(-$x) - 1, 0.0)}]
         if {$limit ne "Inf"} {
-            set excess [expr {$limit * tanh($excess / $limit)}]
+            set excess [expr {$excess / (1 + $excess / $limit)}]
         }
         set x [expr {$x + $dt * ($excess / $tau_attack - 1.0 / $tau_release)}]
         lappend held [expr {exp($x)}]
@@ -105,6 +105,30 @@ proc meas::fit_attack {times input t_step t_end attack tau_release {limit Inf}} 
         set middle [expr {sqrt($low * $high)}]
         set held [detector_response $times $input $middle $tau_release $limit]
         if {[held_attack $times $held $t_step $t_end] < $attack} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
+# limit that gives the detector equation the measured rate of its held log in [t0, t1]
+proc meas::fit_limit {times input t0 t1 rate tau_attack tau_release} {
+    set caller meas::fit_limit
+    set rate [number $caller rate $rate]
+    set low 0.05
+    set high 1000.0
+    foreach bound [list $low $high] sign {-1 1} {
+        set held [smooth $times [detector_response $times $input $tau_attack $tau_release $bound] 10e-6]
+        if {$sign * ([log_rate $times $held $t0 $t1] - $rate) < 0} {
+            error "$caller: no limit from $low to $high gives a rate of $rate per second"
+        }
+    }
+    while {$high / $low - 1 > 1e-4} {
+        set middle [expr {sqrt($low * $high)}]
+        set held [smooth $times [detector_response $times $input $tau_attack $tau_release $middle] 10e-6]
+        if {[log_rate $times $held $t0 $t1] < $rate} {
             set low $middle
         } else {
             set high $middle

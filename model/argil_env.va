@@ -78,7 +78,8 @@ module argil_env(inp, inn, vga, held, gate, clamp, slice);
         i_held = exp(x);
         i_env = env_ratio * i_held;
         excess = i_rect / i_held - 1;
-        charge = excess_max * tanh(0.5 * (excess + sqrt(excess * excess + 1e-6)) / excess_max);
+        charge = 0.5 * (excess + sqrt(excess * excess + 1e-6));
+        charge = charge / (1 + charge / excess_max);
 
         // control law: power of the envelope, then a hard minimum at I_MAX
         ln_max = ln(i_max);

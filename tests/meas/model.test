@@ -63,6 +63,9 @@ proc log63 {tau_attack tau_release} {
     return [expr {-$tau_attack / (1 + $tau_attack / $tau_release) * log(1 - $fraction)}]
 }
 
+set large_times [grid 0 1.1e-3 0.1e-6]
+set large [lmap t $large_times {expr {$t < 1e-3 ? 10e-9 : 1e-6}}]
+
 test detector_response-1.1 {held value on a steady input} -body {
     set held [meas::detector_response $steady $input 100e-6 10e-3]
     meas::value_at $steady $held 0.99e-3
@@ -86,17 +89,15 @@ test detector_response-2.2 {negative time constant} -body {
     meas::detector_response $steady $input -100e-6 10e-3
 } -returnCodes error -match glob -result {*time constants must be positive}
 
-test detector_response-1.4 {a large step charges at the limit over tau_attack} -body {
-    set times [grid 0 1.1e-3 0.1e-6]
-    set large [lmap t $times {expr {$t < 1e-3 ? 10e-9 : 1e-6}}]
-    set held [meas::detector_response $times $large 100e-6 10e-3 2]
-    expr {log([meas::value_at $times $held 1.02e-3] / [meas::value_at $times $held 1e-3])}
-} -match near -result {0.398 0.002}
+test detector_response-1.4 {a large step charges at about the limit over tau_attack} -body {
+    set held [meas::detector_response $large_times $large 100e-6 10e-3 2]
+    expr {log([meas::value_at $large_times $held 1.02e-3] / [meas::value_at $large_times $held 1e-3])}
+} -match near -result {0.3885 0.003}
 
-test detector_response-1.5 {the limit leaves a 1 dB step almost alone} -body {
+test detector_response-1.5 {the limit slows a 1 dB step a little} -body {
     set held [meas::detector_response $steady $input 100e-6 10e-3 2]
-    meas::held_attack $steady $held 1e-3 2e-3
-} -match near -result [list [log63 100e-6 10e-3] 0.5e-6]
+    expr {[meas::held_attack $steady $held 1e-3 2e-3] / [log63 100e-6 10e-3]}
+} -match near -result {1.04 0.03}
 
 test detector_response-2.3 {garbled limit} -body {
     meas::detector_response $steady $input 100e-6 10e-3 two
@@ -122,6 +123,28 @@ test fit_attack-2.1 {a time no constant reaches} -body {
 test fit_attack-2.2 {garbled time} -body {
     meas::fit_attack $steady $input 1e-3 2e-3 fast 10e-3
 } -returnCodes error -match glob -result {meas::fit_attack: attack is not a finite number*}
+
+proc slew_rate {limit} {
+    global large_times large
+    set held [meas::detector_response $large_times $large 100e-6 10e-3 $limit]
+    meas::log_rate $large_times [meas::smooth $large_times $held 10e-6] 1.01e-3 1.03e-3
+}
+
+test fit_limit-1.1 {limit back from the rate after a large step} -body {
+    meas::fit_limit $large_times $large 1.01e-3 1.03e-3 [slew_rate 2] 100e-6 10e-3
+} -match near -result {2 0.01}
+
+test fit_limit-1.2 {a faster rate, a higher limit} -body {
+    meas::fit_limit $large_times $large 1.01e-3 1.03e-3 [slew_rate 5] 100e-6 10e-3
+} -match near -result {5 0.03}
+
+test fit_limit-2.1 {a rate that no limit reaches} -body {
+    meas::fit_limit $large_times $large 1.01e-3 1.03e-3 1e7 100e-6 10e-3
+} -returnCodes error -match glob -result {meas::fit_limit: no limit from * gives a rate of *}
+
+test fit_limit-2.2 {garbled rate} -body {
+    meas::fit_limit $large_times $large 1.01e-3 1.03e-3 fast 100e-6 10e-3
+} -returnCodes error -match glob -result {meas::fit_limit: rate is not a finite number*}
 
 set growth [grid 0 100e-6 0.1e-6]
 test log_rate-1.1 {exponential growth} -body {
