@@ -95,9 +95,12 @@ set transistor [start attack $text]
 try {
     # block simulations, one after another
     set blocks {}
-    foreach block {vga ctrl peakdet rect} {
+    foreach block {vga vga_level ctrl peakdet rect} {
         set run [start $block [deck_text [file join $root benches blocks $block.spice]]]
-        dict set blocks $block [post benches/blocks/$block.tcl [finish $run]]
+        set folder [finish $run]
+        if {[file exists [file join $root benches blocks $block.tcl]]} {
+            dict set blocks $block [post benches/blocks/$block.tcl $folder]
+        }
     }
     set vga [dict get $blocks vga]
     set ctrl [dict get $blocks ctrl]
@@ -114,6 +117,16 @@ try {
     set vga_pole [expr {[figure $vga pole_khz] * 1e3}]
     set gain_db [expr {[dict get $fit intercept] + $law_slope * 20 * log10($i_max)}]
     set gain_max [expr {pow(10, $gain_db / 20) * sqrt(1 + (100e3 / $vga_pole) ** 2)}]
+
+    # preamp compression: gain at 40 mV over gain at 1 mV, at a fixed gain current
+    set table [meas::read_table [file join $dir vga_level vga_level.dat]]
+    set t [meas::column $table time]
+    set vin [meas::column $table vin]
+    set vout [meas::column $table vout]
+    set small [expr {[meas::envelope $t $vout 100e-6 200e-6] / [meas::envelope $t $vin 100e-6 200e-6]}]
+    set amplitude [meas::envelope $t $vin 500e-6 600e-6]
+    set large [expr {[meas::envelope $t $vout 500e-6 600e-6] / $amplitude}]
+    set input_scale [meas::tanh_scale $amplitude [expr {$large / $small}]]
 
     # rectifier: detector copy's crest per volt of VGA output at 30 mV, and the power law
     # between its crests at 30 and 70 mV
@@ -148,9 +161,31 @@ try {
     set env_ratio [expr {abs([meas::mean $t [meas::column $slew i(venv)] 0.9e-3 1e-3]
         / [meas::mean $t [meas::column $slew i(vth)] 0.9e-3 1e-3])}]
 
-    # controller: 6 dB of IENV above the knee moves i_gain by alpha times 6 dB
-    set alpha [expr {[figure $ctrl span_db] / (20 * log10(2))}]
-    set i_knee [expr {[figure $ctrl knee_na] * 1e-9}]
+    # controller: a parabola through ln i_gain against ln IENV, released, from I_MAX / 60 to
+    # 0.9 I_MAX of its sweep; alpha is its slope where it meets I_MAX, which is the knee
+    set table [meas::read_table [file join $dir ctrl ctrl.dat]]
+    set t [meas::column $table time]
+    set envelope [meas::smooth $t [lmap value [meas::column $table i(venv)] {expr {abs($value)}}] 5e-6]
+    set gain [meas::smooth $t [lmap value [meas::column $table i(vgain)] {expr {abs($value)}}] 5e-6]
+    set clamp [meas::column $table v(clamp)]
+    set knee_block [expr {[figure $ctrl knee_na] * 1e-9}]
+    set xs {}
+    set ys {}
+    foreach time $t e $envelope g $gain c $clamp {
+        if {$time >= 100e-6 && $time <= 1.7e-3 && $c < $env(SIGNOFF_VDD) / 2
+                && $g >= $i_max / 60 && $g <= 0.9 * $i_max} {
+            lappend xs [expr {log($e / $knee_block)}]
+            lappend ys [expr {log($g / $i_max)}]
+        }
+    }
+    lassign [meas::quadratic_fit $xs $ys] c0 c1 c2
+    set u 0.0
+    for {set pass 0} {$pass < 20} {incr pass} {
+        set u [expr {$u - ($c0 + $c1 * $u + $c2 * $u * $u) / ($c1 + 2 * $c2 * $u)}]
+    }
+    set alpha [expr {-($c1 + 2 * $c2 * $u)}]
+    set curvature [expr {-$c2}]
+    set i_knee [expr {$knee_block * exp($u)}]
 
     # slicer threshold over the filtered on-level at 30 mV, from the rectifier bench's slicer
     set table [meas::read_table [file join $dir rect rect.dat]]
@@ -160,10 +195,10 @@ try {
     set threshold_ratio [expr {1 - $margin / $on}]
 
     set parameters [list \
-        gain_max $gain_max law_slope $law_slope vga_pole $vga_pole \
+        gain_max $gain_max input_scale $input_scale law_slope $law_slope vga_pole $vga_pole \
         rect_gain $rect_gain rect_level [expr {[figure $rect in_low_mv] * 1e-3}] rect_power $rect_power \
         tau_attack $tau_attack tau_release $tau_release boost [figure $peakdet boost_ratio] \
-        excess_max $excess_max env_ratio $env_ratio alpha $alpha i_max $i_max i_knee $i_knee \
+        excess_max $excess_max env_ratio $env_ratio alpha $alpha curvature $curvature i_max $i_max i_knee $i_knee \
         tau_ctrl [expr {[figure $ctrl pole_us] * 1e-6}] gate_slope [expr {[figure $ctrl slope_mv_db] * 1e-3}] \
         threshold_ratio $threshold_ratio held_fraction [figure $peakdet held_frac] vdd $env(SIGNOFF_VDD)]
 
@@ -209,6 +244,7 @@ try {
 
     # figures
     puts [format "vga_gain_max_db = %.3f" [expr {20 * log10($gain_max)}]]
+    puts [format "input_scale_mv = %.2f" [expr {$input_scale * 1e3}]]
     puts [format "vga_law_slope = %.4f" $law_slope]
     puts [format "vga_pole_khz = %.2f" [expr {$vga_pole / 1e3}]]
     puts [format "rect_gain_na_mv = %.4f" [expr {$rect_gain * 1e6}]]
@@ -221,8 +257,11 @@ try {
     puts [format "excess_max = %.3f" $excess_max]
     puts [format "env_ratio = %.4f" $env_ratio]
     puts [format "alpha = %.4f" $alpha]
+    puts [format "curvature = %.4f" $curvature]
+    puts [format "alpha_span = %.4f" [expr {[figure $ctrl span_db] / (20 * log10(2))}]]
     puts [format "imax_ua = %.4f" [expr {$i_max * 1e6}]]
     puts [format "knee_na = %.3f" [expr {$i_knee * 1e9}]]
+    puts [format "knee_block_na = %.3f" [expr {$knee_block * 1e9}]]
     puts [format "ctrl_pole_us = %.3f" [figure $ctrl pole_us]]
     puts [format "gate_slope_mv_db = %.3f" [figure $ctrl slope_mv_db]]
     puts [format "threshold_ratio = %.4f" $threshold_ratio]

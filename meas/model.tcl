@@ -34,6 +34,77 @@ proc meas::law_fit {currents gains} {
     return [dict create slope $slope intercept [expr {$meanY - $slope * $meanX}]]
 }
 
+# least-squares parabola y = c0 + c1 x + c2 x^2, returned as {c0 c1 c2}
+proc meas::quadratic_fit {xs ys} {
+    set caller meas::quadratic_fit
+    set xs [numbers $caller xs $xs]
+    set ys [numbers $caller ys $ys]
+    if {[llength $xs] != [llength $ys]} {
+        error "$caller: [llength $xs] xs but [llength $ys] ys"
+    }
+    if {[llength $xs] < 3} {
+        error "$caller: needs at least 3 points"
+    }
+
+    # normal equations, solved by Cramer's rule
+    set sums [lrepeat 5 0.0]
+    set moments [lrepeat 3 0.0]
+    foreach x $xs y $ys {
+        for {set k 0} {$k < 5} {incr k} {
+            lset sums $k [expr {[lindex $sums $k] + $x ** $k}]
+        }
+        for {set k 0} {$k < 3} {incr k} {
+            lset moments $k [expr {[lindex $moments $k] + $y * $x ** $k}]
+        }
+    }
+    lassign $sums s0 s1 s2 s3 s4
+    set matrix [list [list $s0 $s1 $s2] [list $s1 $s2 $s3] [list $s2 $s3 $s4]]
+    set det [determinant $matrix]
+    if {abs($det) <= 1e-12 * $s4 * $s2 * $s0} {
+        error "$caller: the points do not fix a parabola"
+    }
+    set result {}
+    for {set column 0} {$column < 3} {incr column} {
+        set replaced [lmap row $matrix moment $moments {lreplace $row $column $column $moment}]
+        lappend result [expr {[determinant $replaced] / $det}]
+    }
+    return $result
+}
+
+proc meas::determinant {m} {
+    lassign $m a b c
+    lassign $a a0 a1 a2
+    lassign $b b0 b1 b2
+    lassign $c c0 c1 c2
+    return [expr {$a0 * ($b1 * $c2 - $b2 * $c1) - $a1 * ($b0 * $c2 - $b2 * $c0) + $a2 * ($b0 * $c1 - $b1 * $c0)}]
+}
+
+# input scale V of a tanh front end, V tanh(A / V), whose gain at amplitude A is `ratio` of its small-signal gain
+proc meas::tanh_scale {amplitude ratio} {
+    set caller meas::tanh_scale
+    set amplitude [number $caller amplitude $amplitude]
+    set ratio [number $caller ratio $ratio]
+    if {$amplitude <= 0} {
+        error "$caller: amplitude $amplitude is not positive"
+    }
+    if {$ratio <= 0.05 || $ratio >= 1} {
+        error "$caller: gain ratio $ratio is outside the reach of a tanh"
+    }
+
+    # tanh(x) / x falls from 1 as x = A / V grows
+    set low 1e-6
+    set high 20.0
+    while {$high - $low > 1e-9} {
+        set x [expr {($low + $high) / 2}]
+        if {tanh($x) / $x > $ratio} {
+            set low $x
+        } else {
+            set high $x
+        }
+    }
+    return [expr {$amplitude / (($low + $high) / 2)}]
+}
+
 # 63 % time of a gain change, read on the exponentiating gate after a 10 us average
 proc meas::attack_tau {times gate t_step t_final0 t_final1} {
     set smooth [smooth $times $gate 10e-6]

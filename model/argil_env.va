@@ -7,8 +7,9 @@ module argil_env(inp, inn, vga, held, gate, clamp, slice);
     electrical inp, inn, vga, held, gate, clamp, slice;
     electrical log_gain, filtered, state;
 
-    // front end: preamp and VGA, gain at I_MAX and dB per dB of i_gain
+    // front end: preamp and VGA, gain at I_MAX, dB per dB of i_gain and the preamp's tanh scale
     parameter real gain_max = 100 from (0:inf);
+    parameter real input_scale = 72e-3 from (0:inf);
     parameter real law_slope = 1.0 from (0:inf);
     parameter real vga_pole = 190e3 from (0:inf);
 
@@ -28,6 +29,7 @@ module argil_env(inp, inn, vga, held, gate, clamp, slice);
 
     // controller
     parameter real alpha = 7 from (0:inf);
+    parameter real curvature = 0;
     parameter real i_max = 1e-6 from (0:inf);
     parameter real i_knee = 30e-9 from (0:inf);
     parameter real tau_ctrl = 2e-6 from (0:inf);
@@ -40,12 +42,12 @@ module argil_env(inp, inn, vga, held, gate, clamp, slice);
     parameter real hysteresis = 0.1 from [0:1);
     parameter real vdd = 1.8 from (0:inf);
 
-    // widths of the continuous minimum and comparisons, in natural log units
+    // continuous minimum and comparator, widths in natural log units
     parameter real soft = 0.01 from (0:inf);
     parameter real tau_comparator = 0.2e-6 from (0:inf);
 
     real v_in, v_out, gain, i_rect, i_held, i_env, x;
-    real ln_raw, ln_max, ln_gain, excess, charge, attack_rate, release_rate;
+    real u, u_above, ln_raw, ln_max, ln_gain, excess, charge, attack_rate, release_rate;
     real clamped, below_ref, on_level, threshold, band, drive;
 
     analog function real softmin;
@@ -61,7 +63,7 @@ module argil_env(inp, inn, vga, held, gate, clamp, slice);
     endfunction
 
     analog begin
-        v_in = V(inp, inn);
+        v_in = input_scale * tanh(V(inp, inn) / input_scale);
 
         // gain follows i_gain through the law, behind the output pole
         gain = gain_max * exp(law_slope * (V(log_gain) - ln(i_max)));
@@ -81,9 +83,11 @@ module argil_env(inp, inn, vga, held, gate, clamp, slice);
         charge = 0.5 * (excess + sqrt(excess * excess + 1e-6));
         charge = charge / (1 + charge / excess_max);
 
-        // control law: power of the envelope, then a hard minimum at I_MAX
+        // control law: power of the envelope, steepening above the knee, then a hard minimum at I_MAX
         ln_max = ln(i_max);
-        ln_raw = ln_max - alpha * (ln(i_env) - ln(i_knee));
+        u = ln(i_env / i_knee);
+        u_above = 0.5 * (u + sqrt(u * u + 1e-4));
+        ln_raw = ln_max - alpha * u - curvature * u_above * u_above;
         ln_gain = softmin(ln_max, ln_raw, soft);
         clamped = step(ln_raw - ln_max, soft);
 
@@ -96,7 +100,7 @@ module argil_env(inp, inn, vga, held, gate, clamp, slice);
         // controller's own pole
         I(log_gain) <+ V(log_gain) - ln_gain + tau_ctrl * ddt(V(log_gain));
 
-        // slicer: filtered signal against a fraction of the held peak, with hysteresis
+        // slicer, in nA: filtered signal against a fraction of the held peak, with hysteresis
         I(filtered) <+ V(filtered) - i_rect / 1e-9 + tau_slicer * ddt(V(filtered));
         on_level = 2 / `M_PI * i_held / held_fraction / 1e-9;
         threshold = threshold_ratio * on_level;
@@ -104,6 +108,7 @@ module argil_env(inp, inn, vga, held, gate, clamp, slice);
         drive = V(filtered) - threshold + band * (V(state) - 0.5);
         I(state) <+ V(state) - step(drive, 0.01 * on_level + 1e-3) + tau_comparator * ddt(V(state));
 
+        // exponentiating gate, from its level at I_MAX
         V(gate) <+ gate_slope * 20 / ln(10) * (ln_max - V(log_gain));
         V(clamp) <+ vdd * clamped;
         V(slice) <+ vdd * V(state);

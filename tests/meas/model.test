@@ -27,6 +27,43 @@ test law_fit-2.2 {zero current} -body {
     meas::law_fit {0 1e-6} {10 20}
 } -returnCodes error -match glob -result {meas::law_fit: gain current 0* is not positive}
 
+test quadratic_fit-1.1 {parabola through its own points} -body {
+    set xs {-1 0 0.5 1 2 3}
+    meas::quadratic_fit $xs [lmap x $xs {expr {2 - 6.5 * $x - 1.2 * $x * $x}}]
+} -match near -result {2 1e-9 -6.5 1e-9 -1.2 1e-9}
+
+test quadratic_fit-1.2 {a straight line has no curvature, in either order} -body {
+    list {*}[meas::quadratic_fit {0 1 2 3} {1 3 5 7}] {*}[meas::quadratic_fit {3 2 1 0} {7 5 3 1}]
+} -match near -result {1 1e-9 2 1e-9 0 1e-9 1 1e-9 2 1e-9 0 1e-9}
+
+test quadratic_fit-2.1 {two points} -body {
+    meas::quadratic_fit {0 1} {1 2}
+} -returnCodes error -result {meas::quadratic_fit: needs at least 3 points}
+
+test quadratic_fit-2.2 {repeated abscissa} -body {
+    meas::quadratic_fit {1 1 1} {1 2 3}
+} -returnCodes error -result {meas::quadratic_fit: the points do not fix a parabola}
+
+test quadratic_fit-2.3 {garbled point} -body {
+    meas::quadratic_fit {0 1 2} {1 x 3}
+} -returnCodes error -match glob -result {meas::quadratic_fit: ys element 1 is not a finite number*}
+
+test tanh_scale-1.1 {scale back from the gain at 40 mV of a 72 mV tanh} -body {
+    meas::tanh_scale 40e-3 [expr {0.072 * tanh(40 / 72.0) / 0.040}]
+} -match near -result {0.072 1e-6}
+
+test tanh_scale-1.2 {more compression, a smaller scale} -body {
+    meas::tanh_scale 40e-3 [expr {0.036 * tanh(40 / 36.0) / 0.040}]
+} -match near -result {0.036 1e-6}
+
+test tanh_scale-2.1 {no compression} -body {
+    meas::tanh_scale 40e-3 1.0
+} -returnCodes error -match glob -result {meas::tanh_scale: gain ratio 1.0 is outside the reach of a tanh}
+
+test tanh_scale-2.2 {garbled amplitude} -body {
+    meas::tanh_scale big 0.9
+} -returnCodes error -match glob -result {meas::tanh_scale: amplitude is not a finite number*}
+
 # gate falling 30 mV with a 30 us time constant after 1.5 ms, with 2 mV of 200 kHz ripple
 set times [grid 1.3e-3 2.5e-3 0.1e-6]
 proc gate {tau sign} {
