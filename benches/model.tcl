@@ -93,9 +93,9 @@ if {![regsub -line {^foreach phase .*$} $text {foreach phase 0} text]} {
 set transistor [start attack $text]
 
 try {
-    # block simulations, one after another
+    # block simulations one after another, with the project's post where a block has one
     set blocks {}
-    foreach block {vga vga_level ctrl peakdet rect} {
+    foreach block {vga vga_level ctrl peakdet peakdet_slew rect} {
         set run [start $block [deck_text [file join $root benches blocks $block.spice]]]
         set folder [finish $run]
         if {[file exists [file join $root benches blocks $block.tcl]]} {
@@ -106,8 +106,7 @@ try {
     set ctrl [dict get $blocks ctrl]
     set peakdet [dict get $blocks peakdet]
     set rect [dict get $blocks rect]
-    set folder [finish [start peakdet_slew [deck_text [file join $root benches blocks peakdet_slew.spice]]]]
-    set slew [meas::read_table [file join $folder peakdet_slew.dat]]
+    set slew [meas::read_table [file join $dir peakdet_slew peakdet_slew.dat]]
 
     # gain from the preamp input to the VGA output at I_MAX, below the output pole
     set law [meas::read_table [file join $dir vga law.dat]]
@@ -182,6 +181,9 @@ try {
     set u 0.0
     for {set pass 0} {$pass < 20} {incr pass} {
         set u [expr {$u - ($c0 + $c1 * $u + $c2 * $u * $u) / ($c1 + 2 * $c2 * $u)}]
+    }
+    if {abs($u) > 0.5} {
+        error "model: the controller's law meets I_MAX at [expr {exp($u)}] times the block's knee"
     }
     set alpha [expr {-($c1 + 2 * $c2 * $u)}]
     set curvature [expr {-$c2}]
