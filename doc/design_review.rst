@@ -28,9 +28,9 @@ Each finding of the plan reviews, with the case that fails, its severity, what w
    * - DR-3
      - The closed-loop attack is not tau_a / C, because the detector conducts only near the crests.
      - serious
-     - The detector's attack is proportional in the log domain (R4-2), and tau_a is checked on a rectified carrier in the detector's block bench. The model, when it comes, is to be fitted on a rectified carrier.
-     - bench attack; bench peakdet; model bench not built yet
-     - attack and peakdet yes, all corners; model no
+     - The detector's attack is proportional in the log domain (R4-2), and tau_a is checked on a rectified carrier in the detector's block bench. The envelope model's tau_a is fitted on that bench's recorded input current, never on a DC step.
+     - bench attack; bench peakdet; bench model (model against transistors on the attack steps)
+     - attack and peakdet yes, all corners; model yes, all corners in signoff sim of commit 93029f5
    * - DR-4
      - Compression ahead of the VGA output shrinks the 20 to 40 mV step and spreads the attack times.
      - serious

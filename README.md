@@ -59,6 +59,10 @@ The VGA and the controller are drawn by `layout/argil_vga.tcl` and `layout/argil
 
 Every leaf schematic is drawn with wires, signal from left to right between a VDD rail above and a VSS rail below, with pairs and mirrors drawn mirrored. Labels remain for ports, bulks, the enable and bias lines, and a few control nets between groups far apart on the sheet.
 
+## Envelope model
+
+A Verilog-A model of the gain loop (`model/argil_env.va`, compiled by OpenVAF in `make all`) takes the carrier at the preamp input and follows the loop's equations. The `model` bench takes its parameters from block simulations at each corner and compares its attack time constant with the transistors'. Its equations, parameters and figures are in the Envelope model document of `doc/`.
+
 ## Use
 
 | command | what it does |
@@ -67,7 +71,7 @@ Every leaf schematic is drawn with wires, signal from left to right between a VD
 | `make check` | runs what CI runs (`.ci/run`): build, the test command, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make test` | the test command: the tcltest suites of the measurement code and the correlator's self-checking Icarus bench, ending in `N passed, N failed` |
 
-The project needs these tools on the machine: ngspice 45 with its Icarus co-simulation library (ivlng), xschem, Magic, Netgen, KLayout, Icarus Verilog, Tcl 8.6, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the specification. `.ci/run` installs the Debian packages (tcl8.6, make) and stops with a clear message when one of the others is missing. gnuplot is needed only for `make plots`.
+The project needs these tools on the machine: ngspice 45 with its Icarus co-simulation library (ivlng) and OSDI support, OpenVAF, xschem, Magic, Netgen, KLayout, Icarus Verilog, Tcl 8.6, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the specification. `.ci/run` installs the Debian packages (tcl8.6, make) and stops with a clear message when one of the others is missing. gnuplot is needed only for `make plots`.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list, which is not a sign-off.
 
@@ -78,6 +82,7 @@ Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means
 | `xschem/` | the seven leaf schematics, netlisted into `build/xschem/` |
 | `layout/` | the Magic scripts of the drawn VGA and controller, written into `build/layout/` by `make layout` |
 | `spice/` | `argil_rx.spice`, the receiver joining the leaves |
+| `model/` | the Verilog-A envelope model, compiled into `build/model/` by `make model` |
 | `rtl/` | the correlator and its d_cosim wrapper (one input vector, one output vector) |
 | `benches/` | the sign-off benches (ngspice decks) and their Tcl posts, the block benches in `benches/blocks/`, the crossing corners in `crossings.toml`, and `frame.tcl`, which writes the keying waveforms and the seeded listening noise into `tests/cases/` |
 | `meas/` | the measurement package in Tcl |
