@@ -162,6 +162,8 @@ Unless noted, each figure comes from the .ci/run of commit b39da75 on a clean cl
      - 0.95 to 1.05
      - block bench, extracted
 
+The Verilog-A envelope model of the loop, with its parameters taken from block simulations at the same corner, predicts the transistors' attack time constant within 3.27 % at tt, 6.78 % at ss_cold, 4.64 % at ss_hot and 10.47 % at ff_hot (limit 15 %), the worst of the 1 to 2 mV and 20 to 40 mV steps at carrier phase 0 (signoff sim of the model bench at each corner on commit 93029f5, VGA and controller extracted). The model and its parameters are described in the envelope model document.
+
 The VGA occupies 84,963 um² and the gain controller 69,002 um² in their drawn layouts, both clean in DRC (Magic's full rules and the kit's KLayout deck) and matched in LVS (netgen).
 
 Noise
@@ -224,9 +226,6 @@ Unmet rows and open items
    * - SLICE toggles on noise alone (project row)
      - 28 toggles in 3.5 ms at ss_cold, none raise IRQ
      - noise crests at ten times the receiver's density reach the 0.5 mV sensitivity
-   * - model agreement on attack
-     - not built
-     - the envelope model is not written yet
 
 The unmet rows, with every attempt made on them, are listed in the sign-off pending list, and the design review table gives each failing case.
 
