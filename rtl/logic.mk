@@ -17,9 +17,10 @@ build/logic/argil_corr_tb.vvp: $(LOGIC_RTL) tests/logic/argil_corr_tb.sv
 	@mkdir -p build/logic
 	$(IVERILOG) -g2012 -Wall -s argil_corr_tb -o $@ $^
 
-# -N makes the bench's $stop on a failure exit with status 1
+# the bench prints its counts and ends without an error status, so that the sign-off
+# rows judge them; make test runs it with -N, where a failure ends with status 1
 logic-test: build/logic/argil_corr_tb.vvp
-	$(VVP) -n -N $<
+	$(VVP) -n $<
 
 # d_cosim loads ivlng from the ngspice library folder
 logic-demo: build/logic/argil_corr_cosim.vvp
