@@ -8,8 +8,8 @@ set t [meas::column $table time]
 set vin [meas::column $table vin]
 set vout [meas::column $table vout]
 
-# the coil rings up again after the gap and the loop follows within tens of us, so the gain
-# after the gap is read over the first 10 us of carrier, input and output in the same window
+# the gain after the gap is read over the first 10 us of carrier, while the coil is still
+# ringing up, so the chain's delay makes the ratio read low and depend on the carrier phase
 set before [expr {[meas::envelope $t $vout 1.49e-3 1.5e-3] / [meas::envelope $t $vin 1.49e-3 1.5e-3]}]
 set after [expr {[meas::envelope $t $vout 1.752e-3 1.762e-3] / [meas::envelope $t $vin 1.752e-3 1.762e-3]}]
 puts [format "out_before_mv = %.3f" [expr {[meas::envelope $t $vout 1.49e-3 1.5e-3] * 1e3}]]

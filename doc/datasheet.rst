@@ -137,12 +137,6 @@ Unless noted, each figure comes from the .ci/run of commit b39da75 on a clean cl
      - 0.487 mV
      - 0.25 to 0.5 mV
      -
-   * - gain rise over a two-chip gap, 1 mV
-     - 0.33 dB
-     - 0.90 dB
-     - 1.41 dB
-     - 1.5 dB
-     -
    * - input noise, 50 to 200 kHz, maximum gain
      - 53.6 uV
      -
@@ -193,7 +187,7 @@ At tt and ff_hot the bench's operating point ends with the clamp released, so it
 Application
 -----------
 
-The coil and its 1 nF tuning capacitor sit across INP and INN with no other parts, and INN needs no external bias. EN high starts the bias in about 20 us, the detector's preset runs for about 50 us, and SLICE carries data within the enable-to-settled time above. The correlator should be reset with EN, so that every enable starts a fresh history, and IRQ stays high until the next reset. With the clock at 32.768 kHz each chip lasts 4.096 clocks; the correlator accepts edge intervals of two, three and four chips within windows of 6 to 10, 11 to 14 and 15 to 18 clocks.
+The coil and its 1 nF tuning capacitor sit across INP and INN with no other parts, and INN needs no external bias. EN high starts the bias in about 20 us, the detector's preset runs for about 50 us, and SLICE carries data within the enable-to-settled time above. A wake frame needs a preamble of Manchester bits that lasts at least the enable-to-settled time plus one bit ahead of the pattern. The benches send eight 1 bits. The correlator should be reset with EN, so that every enable starts a fresh history, and IRQ stays high until the next reset. With the clock at 32.768 kHz each chip lasts 4.096 clocks; the correlator accepts edge intervals of two, three and four chips within windows of 6 to 10, 11 to 14 and 15 to 18 clocks.
 
 Unmet rows and open items
 -------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the plan reviews, with the case that fails, its severity, what was done about it, and the test or run that covers it. "Run" says whether that test has been run on the current circuit, and at which corners. The first rows come from the review of the first plan. The rows marked R2 are cases from a second reading of the plan, and the rows marked R3 come from the review of the plan as changed while building the first transistor-level receiver. The rows marked R4 come from the review of that receiver's sign-off runs, R5 from the review of the plan as changed for them, and R6 from a review of the repaired circuit against the specification and the changed plan alone, which worked each case by hand and with small single-stage ngspice runs and loop models. R7 rows come from the mismatch runs of the drawn receiver. R8 rows come from a review of a proposed second clamp comparator against the specification and that plan alone, worked by hand, with an envelope model of the loop in Python and with small ngspice runs; the proposal was dropped. In the rows from R4 on, "sign-off run" is the `.ci/run` of commit ee6cdaa on a clean clone, with the VGA and the controller extracted from their layouts.
+Each finding of the plan reviews, with the case that fails, its severity, what was done about it, and the test or run that covers it. "Run" says whether that test has been run on the current circuit, and at which corners. The first rows come from the review of the first plan. The rows marked R2 are cases from a second reading of the plan, and the rows marked R3 come from the review of the plan as changed while building the first transistor-level receiver. The rows marked R4 come from the review of that receiver's sign-off runs, R5 from the review of the plan as changed for them, and R6 from a review of the repaired circuit against the specification and the changed plan alone, which worked each case by hand and with small single-stage ngspice runs and loop models. R7 rows come from the mismatch runs of the drawn receiver. R8 rows come from a review of a proposed second clamp comparator against the specification and that plan alone, worked by hand, with an envelope model of the loop in Python and with small ngspice runs; the proposal was dropped. R9 rows come from cases run on the drawn receiver after its envelope model was built. In the rows from R4 on, "sign-off run" is the `.ci/run` of commit ee6cdaa on a clean clone, with the VGA and the controller extracted from their layouts.
 
 .. list-table::
    :header-rows: 1
@@ -136,9 +136,9 @@ Each finding of the plan reviews, with the case that fails, its severity, what w
    * - R3-6
      - The 35 pA release has no leakage budget, and a short PMOS leaking into the hold at ff and 70 C would reverse it. With alpha = 11 a two-chip gap raises the gain by about 2 dB.
      - minor
-     - The release is about 50 pA (tau_r 5.7 ms at ff_hot, 9 ms at tt) and the detector's block bench prints the attack path's and the preset's leakage into the hold, 9 to 13 % of the release current. With alpha = 7 a two-chip gap raises the gain 0.71 dB at tt and 1.29 dB at ff_hot.
-     - bench peakdet (hold_leak_pct); bench gap (project row gap_gain_rise, at most 1.5 dB)
-     - peakdet by hand at tt, ss_cold and ff_hot (no sign-off row uses it yet); gap yes, all corners, 0.16 to 1.29 dB (sign-off run)
+     - The release is about 50 pA (tau_r 5.7 ms at ff_hot, 9 ms at tt) and the detector's block bench prints the attack path's and the preset's leakage into the hold, 9 to 13 % of the release current.
+     - bench peakdet (hold_leak_pct); bench gap (project row gap_gain_rise, at most 1.5 dB), whose window reads low (R9-1)
+     - peakdet by hand at tt, ss_cold and ff_hot (no sign-off row uses it yet); gap runs in sign-off at all corners
    * - R3-7
      - With no carrier, input noise settles the held value near 3 nA, and the threshold then has no floor, so SLICE can chatter.
      - minor
@@ -294,4 +294,10 @@ Each finding of the plan reviews, with the case that fails, its severity, what w
      - note
      - Moot, the second comparator was dropped. The drawn version pulled its second stage low while powered down.
      - bench pd
+     - no
+   * - R9-1
+     - The gap bench reads output over input in the first 10 us after the carrier returns, while the coil is still ringing up, so the chain's delay makes its figure read low and depend on the carrier phase.
+     - minor
+     - The figure is withdrawn from the datasheet and the README until it is read after the coil has rung up.
+     - bench gap (row gap_gain_rise)
      - no

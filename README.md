@@ -35,7 +35,6 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit b39d
 | wake detected, 2.5, 5, 10 and 20 mV (review case) | detected | yes | yes | yes | yes | yes |
 | wake detected, 0.5 mV (stretch) | detected | yes | yes | yes | yes | yes |
 | bias start-up | at most 50 us | 18.8 us | 20.4 us | 20.9 us | 18.0 us | yes |
-| gain rise over a two-chip gap (review case) | at most 1.5 dB | 0.90 dB | 0.54 dB | 0.33 dB | 1.41 dB | yes |
 | knee (review case) | 0.25 to 0.5 mV | 0.347 mV | 0.487 mV | 0.374 mV | 0.274 mV | yes |
 | slicer toggles on noise alone, ten times the receiver's density (review case) | 0 | 48 | 28 | 38 | 40 | no |
 | wake at 1 mV, 8 fixed seeds at tt | detected | 5 of 8 | | | | no |
