@@ -66,20 +66,60 @@ module argil_corr_tb;
     return span_ns * real'($random(seed) % 1000) / 1000.0;
   endfunction
 
-  // chip streams
-  bit stream [128];
+  // chip streams, and the chip count at the end of the pattern in them
+  bit stream [256];
   int stream_length;
+  int pattern_chips = 48;
 
-  function automatic void build_frame(input logic [15:0] word, input int flip);
+  // preamble FF, the word, then trailer zero bits
+  function automatic void build_frame(input logic [15:0] word, input int flip, input int trailer = 2);
     bit value;
-    for (int b = 0; b < 26; b++) begin
+    for (int b = 0; b < 24 + trailer; b++) begin
       value = (b < 8) ? 1'b1 : (b < 24) ? word[23 - b] : 1'b0;
       stream[2*b]     = value;
       stream[2*b + 1] = ~value;
     end
     if (flip >= 0)
       stream[flip] = ~stream[flip];
-    stream_length = 52;
+    stream_length = 48 + 2 * trailer;
+  endfunction
+
+  // preamble FF, then random bits from a fixed seed, then the word if asked
+  function automatic void build_random(input int count, input int data_seed,
+                                       input logic [15:0] word, input bit with_word);
+    bit value;
+    int b;
+    int s;
+    s = data_seed;
+    for (b = 0; b < 8 + count; b++) begin
+      value = (b < 8) ? 1'b1 : 1'($random(s));
+      stream[2*b]     = value;
+      stream[2*b + 1] = ~value;
+    end
+    if (with_word)
+      for (int w = 0; w < 16; w++) begin
+        stream[2*b]     = word[15 - w];
+        stream[2*b + 1] = ~word[15 - w];
+        b++;
+      end
+    stream_length = 2 * b;
+  endfunction
+
+  // chip count at the end of the first place where the stream holds the word's 32 chips,
+  // past the first run, which the decoder cannot measure; 0 where it holds them nowhere
+  function automatic int match_end(input logic [15:0] word);
+    int found;
+    int differ;
+    found = 0;
+    for (int start = 2; start + 32 <= stream_length; start++) begin
+      differ = 0;
+      for (int w = 0; w < 16; w++)
+        if (stream[start + 2*w] != word[15 - w] || stream[start + 2*w + 1] != !word[15 - w])
+          differ++;
+      if (differ == 0 && found == 0)
+        found = start + 32;
+    end
+    return found;
   endfunction
 
   // the frame's first pattern chip, a 2 ms gap, one on chip, then the rest of
@@ -105,7 +145,7 @@ module argil_corr_tb;
     realtime fall_at;
 
     start = $realtime;
-    pattern_end = start + 48.0 * Chip;
+    pattern_end = start + pattern_chips * Chip;
 
     c = 0;
     while (c < stream_length) begin
@@ -159,7 +199,48 @@ module argil_corr_tb;
       check(irq_rises == 0 && irq === 1'b0, {name, ": no irq"});
   endtask
 
+  // the stream as built, ending with the carrier off; irq is due where the stream
+  // holds the pattern, after the first place that holds it
+  task automatic silent_end_case(input string name, input real stretch_ns, input real jitter_ns,
+                                 input real phase_ns);
+    restart(name);
+    #(1000.0 * Micro + phase_ns);
+    pattern_chips = match_end(pattern);
+    send_stream(40.0 * Micro, stretch_ns, jitter_ns);
+    #(2000.0 * Micro);
+    if (pattern_chips > 0) begin
+      check(irq_rises == 1, {name, ": one irq rise"});
+      check(irq_rises > 0 && irq_time > pattern_end + 40.0 * Micro,
+            {name, ": irq not before the pattern's end"});
+      check(irq_rises > 0 && irq_time < pattern_end + 40.0 * Micro + IrqWindow,
+            {name, ": irq soon after the pattern"});
+    end
+    else
+      check(irq_rises == 0 && irq === 1'b0, {name, ": no irq"});
+    pattern_chips = 48;
+  endtask
+
+  // preamble and a word with no trailer
+  task automatic bare_case(input string name, input logic [15:0] word, input bit expect_irq,
+                           input real stretch_ns, input real phase_ns);
+    build_frame(word, -1, 0);
+    check((match_end(pattern) > 0) == expect_irq, {name, ": the frame holds the pattern as named"});
+    silent_end_case(name, stretch_ns, 0.0, phase_ns);
+  endtask
+
+  // random data after the preamble, the pattern last if asked
+  task automatic random_case(input string name, input int count, input int data_seed,
+                             input bit with_word, input real phase_ns);
+    build_random(count, data_seed, pattern, with_word);
+    silent_end_case(name, 30.0 * Micro, 10.0 * Micro, phase_ns);
+  endtask
+
   real phase;
+
+  logic [15:0] bare_ones [9] = '{16'hFFFF, 16'h5555, 16'h8001, 16'hA5C3, 16'h0001,
+                                 16'h7FFF, 16'h3333, 16'hC0DF, 16'h2B49};
+  logic [15:0] bare_zeros [7] = '{16'h0000, 16'hAAAA, 16'h7FFE, 16'hFFFE, 16'h8000,
+                                  16'h5A3C, 16'h1234};
 
   logic [15:0] others [6] = '{16'h0000, 16'h5A3C, 16'h1234, 16'h7FFE, 16'h8001, 16'h6E2F};
 
@@ -214,6 +295,41 @@ module argil_corr_tb;
     frame_case("middle bit wrong", Wake ^ 16'h0100, 40.0 * Micro, 45.0 * Micro, 0.0, -1, 1'b0, 13.0 * Micro);
     for (int c = 16; c < 48; c++)
       frame_case($sformatf("chip %0d inverted", c), Wake, 40.0 * Micro, 0.0, 0.0, c, 1'b0, 1.0 * Micro * c);
+
+    // frames that end with the pattern and no carrier after it, last bit 1 and 0
+    for (int i = 0; i < 9; i++) begin
+      pattern = bare_ones[i];
+      for (int k = 0; k < 8; k++)
+        bare_case($sformatf("pattern %h and no carrier after it, clock phase %0d", bare_ones[i], k),
+                  bare_ones[i], 1'b1, 45.0 * Micro * ((k % 3) - 1), k * 2.0 * ClockHalf / 8.0 + 0.9 * Micro);
+    end
+    for (int i = 0; i < 7; i++) begin
+      pattern = bare_zeros[i];
+      for (int k = 0; k < 8; k++)
+        bare_case($sformatf("pattern %h and no carrier after it, clock phase %0d", bare_zeros[i], k),
+                  bare_zeros[i], 1'b1, 45.0 * Micro * ((k % 3) - 1), k * 2.0 * ClockHalf / 8.0 + 2.3 * Micro);
+    end
+
+    // one bit off, each ending with no carrier; ffff's preamble of ones holds 7fff and bfff
+    for (int i = 1; i < 9; i++) begin
+      pattern = bare_ones[i];
+      bare_case($sformatf("pattern %h, last bit wrong, no carrier after it", bare_ones[i]),
+                bare_ones[i] ^ 16'h0001, 1'b0, 0.0, 3.0 * Micro * i);
+      bare_case($sformatf("pattern %h, next to last bit wrong, no carrier after it", bare_ones[i]),
+                bare_ones[i] ^ 16'h0002, 1'b0, 30.0 * Micro, 5.0 * Micro * i);
+    end
+    for (int i = 0; i < 7; i++) begin
+      pattern = bare_zeros[i];
+      bare_case($sformatf("pattern %h, last bit wrong, no carrier after it", bare_zeros[i]),
+                bare_zeros[i] ^ 16'h0001, 1'b0, -30.0 * Micro, 3.0 * Micro * i);
+    end
+
+    // random data, ending with no carrier
+    pattern = Wake;
+    for (int k = 0; k < 8; k++) begin
+      random_case($sformatf("random data %0d, no carrier after it", k), 96, 101 + k, 1'b0, 1.3 * Micro * k);
+      random_case($sformatf("random data %0d, pattern last, no carrier after it", k), 40, 201 + k, 1'b1, 2.1 * Micro * k);
+    end
 
     // a gap inside the pattern clears the chip history
     pattern = Wake | 16'h4000;
