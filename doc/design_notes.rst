@@ -181,6 +181,9 @@ Correlator
 Pulse-width split of three-chip intervals
    Splitting a three-chip interval by the measured on-pulse width fails at 45 us of duty distortion: a one-chip pulse stretched by 45 us and a two-chip pulse shortened by 45 us both count 6 clocks. The split now follows from the previous run (three chips less the previous run), which duty distortion does not change.
 
+No interrupt when the carrier stops after the pattern
+   The match was taken only at the SLICE edge that closes the run holding the pattern's last chip. With bit 0 of the pattern at 1 that chip is carrier off, so with no carrier after the frame no edge came, and every such pattern raised no IRQ (the logic bench with frames ending at the pattern: all nine patterns with bit 0 at 1 missed, all seven with bit 0 at 0 woke). The benches had hidden it by sending two zero bits after every pattern. A run with no edge for 12 clocks, longer than any Manchester run with 45 us of duty distortion and jitter, is now compared as if an edge had closed it. After the change the logic bench passes 1208 checks with no failure, the flow reports no violation and 0.405 ns of slack at the slow corner and 0.131 ns at the fast one (522 cells), and the wake bench at tt detects every level from 0.5 to 50 mV (signoff sim of the wake bench at tt).
+
 Benches
 -------
 

@@ -301,3 +301,9 @@ Each finding of the plan reviews, with the case that fails, its severity, what w
      - The figure is withdrawn from the datasheet and the README until it is read after the coil has rung up.
      - bench gap (row gap_gain_rise)
      - no
+   * - R9-2
+     - A pattern whose bit 0 is 1 ends with an off chip; with no carrier after the frame no SLICE edge closes it, so the correlator raised no IRQ.
+     - serious
+     - A run with no edge for 12 clocks is compared as if an edge had closed it.
+     - bench logic (frames ending with the pattern, one bit off and random data, each with no carrier after)
+     - yes

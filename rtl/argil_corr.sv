@@ -15,6 +15,10 @@ module argil_corr (
   localparam logic [4:0] FourMin  = 5'd15;
   localparam logic [4:0] FourMax  = 5'd18;
 
+  // a run with no edge for this long is longer than any Manchester run, even
+  // with 45 us of duty distortion, jitter and a clock of quantisation
+  localparam logic [4:0] RunQuiet = 5'd12;
+
   logic [1:0]  en_sync;
   logic [2:0]  slice_sync;
   logic [4:0]  rise_age;
@@ -95,6 +99,16 @@ module argil_corr (
 
   assign hit = fill == 5'd31 && {chips, fall} == target;
 
+  // a run that no edge closes, such as the pattern's last chip with no carrier
+  // after it, is compared once it has outlasted every valid run
+  logic [4:0] edge_age;
+  logic       quiet;
+  logic       quiet_hit;
+
+  assign edge_age  = rise_age < fall_age ? rise_age : fall_age;
+  assign quiet     = edge_age == RunQuiet;
+  assign quiet_hit = fill == 5'd31 && {chips, slice_sync[2]} == target;
+
   // chip recovery and match
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -144,6 +158,8 @@ module argil_corr (
             irq <= 1'b1;
         end
       end
+      else if (quiet && quiet_hit)
+        irq <= 1'b1;
     end
   end
 
