@@ -120,6 +120,9 @@ Regular-threshold log device without headroom
 Follower at its rail at ss_hot
    A regular-threshold NMOS follower left the op-amp at its output rail at ss_hot, and the slope deviation read 13 %. The follower is lvt, and R1 and R2 were doubled so that the follower's bias no longer limits the output range.
 
+Power-down path through the log follower
+   With EN low the power-down switch pulls GL to VDD, and the log follower (source GL, gate IENV, drain VSS) then conducted whenever IENV sat a threshold below VDD. IENV floated in power-down, because the log diode is off with its gate at VDD and the detector's output device is off once its hold has discharged, so after reception it kept its operating level. The pd bench, which had only held EN low from time zero, read 1577 nA at tt and 5034 nA at ss_cold from 1 to 2 ms after EN fell following 400 us of reception at 1 mV (signoff sim of the pd bench). A minimum PMOS now pulls IENV to VDD while EN is low, so the follower is off whatever the hold left. The same bench then read 0.99 nA at tt, 0.50 nA at ss_cold, 1.32 nA at ss_hot and 13.2 nA at ff_hot, the worse of the never-enabled and after-reception cases, with the controller extracted.
+
 Rectifier
 ---------
 

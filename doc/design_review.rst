@@ -307,3 +307,9 @@ Each finding of the plan reviews, with the case that fails, its severity, what w
      - A run with no edge for 12 clocks is compared as if an edge had closed it.
      - bench logic (frames ending with the pattern, one bit off and random data, each with no carrier after)
      - yes
+   * - R9-3
+     - With EN low the log follower conducted from GL at VDD to VSS while IENV floated at its operating level, 1.58 uA after reception at tt and for good at ss_cold.
+     - serious
+     - A PMOS holds IENV at VDD while EN is low.
+     - bench pd (after 400 us of reception; row powerdown_corners at every corner)
+     - yes, all corners

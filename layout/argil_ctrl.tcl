@@ -240,6 +240,7 @@ tap p
 mos p xMh sky130_fd_pr__pfet_01v8_lvt 2 1 VSS IENV GL
 mos p xMhs sky130_fd_pr__pfet_01v8_lvt 2 4 GL IB VDD
 mos p xMpd3 sky130_fd_pr__pfet_01v8 0.42 0.5 GL EN VDD
+mos p xMpd8 sky130_fd_pr__pfet_01v8 0.42 0.5 IENV EN VDD
 mos p xMb sky130_fd_pr__pfet_01v8_lvt 2 4 IB IB VDD
 mos p xMb2 sky130_fd_pr__pfet_01v8_lvt 2 4 NB IB VDD
 mos p xMpd1 sky130_fd_pr__pfet_01v8 0.42 0.5 IB EN VDD

@@ -43,6 +43,13 @@ T {50 nA follower bias} 1100 -28 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 70 0 0 {name=Mpd3 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 70 0 0 {name=l7 sig_type=std_logic lab=EN}
 T {power-down} 1260 -28 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 70 0 0 {name=Mpd8 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 70 0 0 {name=l51 sig_type=std_logic lab=EN}
+T {power-down: IENV to VDD,} 690 120 0 0 0.15 0.15 {}
+T {so the log follower is off} 690 136 0 0 0.15 0.15 {}
+N 920 0 920 40 {}
+N 920 40 920 70 {}
+N 920 100 920 250 {}
 C {lab_wire.sym} 1220 160 0 0 {name=l8 sig_type=std_logic lab=GL}
 T {knee reference} 2100 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 70 0 0 {name=ME W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -184,7 +191,8 @@ N -140 0 100 0 {}
 N 100 0 280 0 {}
 N 280 0 440 0 {}
 N 440 0 620 0 {}
-N 620 0 980 0 {}
+N 620 0 920 0 {}
+N 920 0 980 0 {}
 N 980 0 1140 0 {}
 N 1140 0 1300 0 {}
 N 1300 0 1520 0 {}
