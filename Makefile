@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SUBCKTS := $(LEAVES:%=build/subckt/%.spice)
-CASES := tests/cases/wake_frame.inc tests/cases/settle_alternating.inc tests/cases/settle_long_first.inc tests/cases/listen_noise.inc
+CASES := tests/cases/wake_frame.inc tests/cases/settle_alternating.inc tests/cases/settle_long_first.inc tests/cases/settle_carrier_first.inc tests/cases/listen_noise.inc
 
 include rtl/logic.mk
 

@@ -77,6 +77,12 @@ set long [list 1 1]
 for {set i 0} {$i < 5} {incr i} { lappend long 0 1 }
 write_source $out/settle_long_first.inc keylong $long 0 "first on-pulse two chips long, then alternating"
 
+# alternating chips from 200 us before the earliest enable, so that EN can rise at any
+# phase of a chip with the coil already rung up
+set first {}
+for {set i 0} {$i < 7} {incr i} { lappend first 1 0 }
+write_source $out/settle_carrier_first.inc keyfirst $first 0 "alternating chips running before enable"
+
 # listening noise: unit-variance gaussian samples every 1 us for 4 ms, fixed seed
 set step 1e-6
 set count 4000

@@ -1,17 +1,24 @@
-# post of the settle bench: the later settle time of the two runs, and the acquisition diagnostics
+# post of the settle bench: the latest settle time of its runs, and the acquisition diagnostics
 lappend auto_path [file join [file dirname [info script]] .. meas]
 package require meas 1.0
 
 set dir $env(SIGNOFF_DIR)
 set cases [file join [file dirname [info script]] .. tests cases]
 
+# runs: chips from enable, a long first on-pulse, and EN at four phases of a chip into
+# chips running since 200 us before it
+set runs [list alternating alternating 0.0 long_first long_first 0.0]
+foreach quarter {0 1 2 3} {
+    lappend runs phase$quarter carrier_first [expr {200e-6 + $quarter * 31.25e-6}]
+}
+
 set worst 0.0
-foreach run {alternating long_first} {
+foreach {run chips t_en} $runs {
     set table [meas::read_table [file join $dir settle_$run.dat]]
     set t [meas::column $table time]
-    set sent [meas::read_chips [file join $cases settle_$run.chips]]
+    set sent [meas::read_chips [file join $cases settle_$chips.chips]]
     set edges [meas::edges $t [meas::column $table v(slice)] 0.9]
-    set settle [meas::settle_time $edges $sent 0.0 -tol 25e-6 -t_late 1e-3]
+    set settle [meas::settle_time $edges $sent $t_en -tol 25e-6 -t_late 1e-3]
     puts [format "t_%s_us = %.1f" $run [expr {$settle * 1e6}]]
     set worst [expr {max($worst, $settle)}]
 
