@@ -296,18 +296,14 @@ module argil_corr_tb;
     for (int c = 16; c < 48; c++)
       frame_case($sformatf("chip %0d inverted", c), Wake, 40.0 * Micro, 0.0, 0.0, c, 1'b0, 1.0 * Micro * c);
 
-    // frames that end with the pattern and no carrier after it, last bit 1 and 0
-    for (int i = 0; i < 9; i++) begin
-      pattern = bare_ones[i];
+    // frames that end with the pattern and no carrier after it: nine with last bit 1, then
+    // seven with last bit 0
+    for (int i = 0; i < 16; i++) begin
+      pattern = i < 9 ? bare_ones[i] : bare_zeros[i - 9];
       for (int k = 0; k < 8; k++)
-        bare_case($sformatf("pattern %h and no carrier after it, clock phase %0d", bare_ones[i], k),
-                  bare_ones[i], 1'b1, 45.0 * Micro * ((k % 3) - 1), k * 2.0 * ClockHalf / 8.0 + 0.9 * Micro);
-    end
-    for (int i = 0; i < 7; i++) begin
-      pattern = bare_zeros[i];
-      for (int k = 0; k < 8; k++)
-        bare_case($sformatf("pattern %h and no carrier after it, clock phase %0d", bare_zeros[i], k),
-                  bare_zeros[i], 1'b1, 45.0 * Micro * ((k % 3) - 1), k * 2.0 * ClockHalf / 8.0 + 2.3 * Micro);
+        bare_case($sformatf("pattern %h and no carrier after it, clock phase %0d", pattern, k),
+                  pattern, 1'b1, 45.0 * Micro * ((k % 3) - 1),
+                  k * 2.0 * ClockHalf / 8.0 + (i < 9 ? 0.9 : 2.3) * Micro);
     end
 
     // one bit off, each ending with no carrier; ffff's preamble of ones holds 7fff and bfff
