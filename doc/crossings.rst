@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The sign-off corners put slow devices with high resistors and capacitors at the low supply, and fast devices with low ones at the high supply. The crossings below pair the other ends of the ranges that the specification allows. They are defined in ``benches/crossings.toml``, which includes the sign-off configuration and adds four corners, and each block's shortest bench was run once at each of them, outside CI, with the VGA and the controller extracted from their layouts.
+The sign-off corners put slow devices with high resistors and capacitors at the low supply, and fast devices with low ones at the high supply. The crossings below pair the other ends of the ranges that the specification allows. They are defined in ``benches/crossings.toml``, which includes the sign-off configuration and adds five corners. Each block's shortest bench was run once at the first four of them, outside CI, with the VGA and the controller extracted from their layouts.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -31,6 +31,11 @@ The sign-off corners put slow devices with high resistors and capacitors at the 
      - 1.98 V
      - 27 C
      - high
+   * - ff_cold_low
+     - ff
+     - 1.62 V
+     - 0 C
+     - low
 
 Bias, VGA, controller and loop amplifiers
 -----------------------------------------
@@ -203,3 +208,34 @@ Run: ``signoff sim benches/crossings.toml rect peakdet --corner ss_cold_high,ff_
      -
 
 Every row held. The detector's own attack time constant is 271 to 339 us at the crossings, outside the plan's 100 to 150 us target, which is not a row; the loop's attack rows are run at the sign-off corners. The knee bench needs the whole receiver and was not run at the crossings.
+
+Enable to settled and the wake frame
+------------------------------------
+
+Run: ``signoff sim benches/crossings.toml settle --corner ss_cold_high,ff_cold_low --samples 0`` and ``signoff sim benches/crossings.toml wake --corner ff_cold_low --samples 0`` on commit 02f22b8, with the VGA and the controller extracted and every other block from its schematic. The settle bench runs EN into chips that start with it, into a first on-pulse two chips long, and at 0, 1/4, 1/2 and 3/4 of a chip into chips running since 200 us before EN; the figure is the latest of the six.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_high
+     - ff_cold_low
+     - Limit
+   * - enable to settled SLICE, 1 mV (us)
+     - 367.6 (EN on a chip boundary into running chips)
+     - 968.6 (first on-pulse two chips long)
+     - at most 200
+   * - the same, carrier starting with EN (us)
+     - 105.5
+     - 968.6
+     -
+   * - wake frame at 0.5, 1 and 50 mV
+     -
+     - detected
+     - detected
+   * - wake frame at 2.5, 5, 10 and 20 mV
+     -
+     - 2.5 mV not detected, the others detected
+     - detected
+
+Enable to settled misses at both crossings, as at the sign-off corners (design review R9-4). At ff_cold_low the 2.5 mV frame raises its IRQ once, after the pattern, with no error in the pattern, but three preamble bits are wrong while the loop settles, so the wake bench does not count it as detected.

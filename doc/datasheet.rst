@@ -230,4 +230,4 @@ Plots
 
 .. image:: argil_ctrl_layout.png
 
-The two layouts above are drawn by their Magic scripts. The curves of envelope against input, attack at both steps, enable to settled SLICE, noise density and the wake frame at 1 mV are not redrawn for this circuit yet: ``make plots`` draws the wake frame and the envelope from the last sign-off run, and the pictures of them kept in the repository are from the first receiver.
+The two layouts above are drawn by their Magic scripts; the controller's picture predates its power-down PMOS on IENV and is not redrawn yet. The curves of envelope against input, attack at both steps, enable to settled SLICE, noise density and the wake frame at 1 mV are not redrawn for this circuit yet: ``make plots`` draws the wake frame and the envelope from the last sign-off run, and the pictures of them kept in the repository are from the first receiver.

@@ -99,6 +99,11 @@ Rectifier input stage left saturated by a loud acquisition
 Attack unit and reference made from unequal devices
    The attack unit I_1, the pair's tail and the boost reference were W = 0.42 um lvt copies of the W = 2 um reference diode, so their ratio moved with corner through the narrow-width effect. Each is now a copy of the reference diode itself, divided by equal NMOS units (I_1 is 50 nA shared by four W = 1, L = 4 um diodes, the tail is one 50 nA unit).
 
+Enable into a carrier already running
+   A duty-cycled receiver is enabled at a moment unrelated to the transmitter, so the carrier can be on at full amplitude when EN rises. The settle bench first started the carrier with EN on a chip boundary, so the coil was still ringing up when the preset ended and the hold was approached from below. With alternating chips running from 200 us before EN, and EN rising at 0, 1/4, 1/2 and 3/4 of a chip, the same circuit settles in 545.7 us at tt (EN 3/4 of a chip in), 260.3 us at ss_cold, 464.0 us at ss_hot (first on-pulse two chips long) and 558.8 us at ff_hot (signoff sim of the settle bench at the four corners on commit 02f22b8, VGA and controller extracted), and in 367.6 us at ss 1.98 V 0 C and 968.6 us at ff 1.62 V 0 C (the same on the crossing configuration). At tt with EN 3/4 of a chip in, the preset ends with the carrier at full amplitude and the gain clamped at I_MAX, and the boosted attack carries the hold past its regulated value before the boost comparator (10 nA tail) and the clamp comparator let go, about 6.5 and 4.5 us after their crossings in the hand-run decks below. The held peak then sits above the crests, half of it lies above the rectified chips, and the gain climbs back only at the release rate. In those decks the preset level reads a held 17 nA at ff_hot, at the knee (13 to 17 nA), and 3.3 nA at ss_cold. At the ss corners the preset lasts up to 100 us and the plain attack, capped by its tail, is slow.
+
+   Tried, each on the settle bench at the four corners with signoff sim (worst of the six runs, tt, ss_cold, ss_hot, ff_hot): the boost comparator's tail and load five times wider (W = 2 instead of 0.42 um): 166.2, 437.3, 263.1 and 319.9 us; at ss_cold the boost now ends at 10.2 nA against 14.2 nA settled and the plain attack needs until 280 us after EN to reach the knee. The same with VK one held-log unit fewer (0.72 of the knee): 319.2, 291.5, 192.5 and 612.3 us. The same with a two-level attack, two units instead of one while the gain is clamped above VK: 321.1, 349.9, 263.3 and 643.5 us. Earlier decks edited by hand and run with ngspice at the four corners and both crossings gave, with the wider boost comparator and a preset source of W = 2, L = 4 um at a fifth of the bias: 200, 292, 263 and 333 us (307 and 135 us at the crossings); with the preset at a seventh, VK one unit fewer and 250 kohm between the attack's injection node and the hold, to end the boost on a lead of the hold: 187, 452, 263 and 316 us (432 and 97 us). Each moves the miss from one EN phase or corner to another. Not fixed, and the circuit is left as it was: acquisition into a full carrier needs a preset that lands within a few mV of the knee at every corner, or a boost that ends against the controller's own knee ahead of its lag (design review R7-1).
+
 Averaging a current through a 0 V source
    The current through a 0 V source rings from step to step in an ngspice transient. Taking its absolute value before averaging showed 150 to 200 pA of false leakage on the hold node, so the block bench averages first.
 

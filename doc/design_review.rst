@@ -126,13 +126,13 @@ Each finding of the plan reviews, with the case that fails, its severity, what w
      - serious
      - Already handled: the settle measurement samples each chip at its centre plus the rising latency, and the runs show latencies of 22 to 50 us.
      - tcltest cases of meas::settle_time; bench settle
-     - yes, all corners
+     - yes, four corners and two crossings
    * - R3-5
      - The envelope row does not say which node it measures, and the typical figure leaves little margin.
      - serious
      - The envelope bench measures the rectifier's input (OUTP against OUTN). The row is met at tt, ss_hot and ff_hot and missed at ss_cold, where the cause is not found yet.
      - bench envelope
-     - yes, all corners
+     - yes, four corners and two crossings
    * - R3-6
      - The 35 pA release has no leakage budget, and a short PMOS leaking into the hold at ff and 70 C would reverse it. With alpha = 11 a two-chip gap raises the gain by about 2 dB.
      - minor
@@ -144,13 +144,13 @@ Each finding of the plan reviews, with the case that fails, its severity, what w
      - minor
      - A fixed threshold floor was added; it is not enough (R4-6).
      - bench listen with a seeded white-noise source in series with the coil
-     - yes, all corners
+     - yes, four corners and two crossings
    * - R3-8
      - A class-A follower cannot charge the 10 pF hold to its preset within the 50 us start-up hold.
      - minor
      - Already handled: the preset is an NMOS source follower inside a loop, with a pull-down.
      - bench settle at every corner
-     - yes, all corners
+     - yes, four corners and two crossings
    * - R4-1
      - The rectifier's output was the larger branch current less a replica's mean, so a few percent of mismatch gave a carrier-off offset four times the signal and 7 of 8 seeds gave no slicer edges.
      - serious
@@ -312,4 +312,10 @@ Each finding of the plan reviews, with the case that fails, its severity, what w
      - serious
      - A PMOS holds IENV at VDD while EN is low.
      - bench pd (after 400 us of reception; row powerdown_corners at every corner)
-     - yes, all corners
+     - yes, four corners and two crossings
+   * - R9-4
+     - EN rising during a full carrier: the boosted attack carries the hold past its regulated value; SLICE settles in 260 to 969 us.
+     - serious
+     - Not fixed; repairs tried are in the design notes.
+     - bench settle, EN at four chip phases
+     - yes, four corners and two crossings

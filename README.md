@@ -45,7 +45,7 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit b39d
 
 The block rows of the same run were all met at every corner: the VGA's law 0.964 to 0.997 dB per dB of gain current, the exponentiator's gate slope within 9.2 % of its mean, the rectifier's output with the carrier off at most 2.4 % of its output at 30 mV (1.0 % over 8 seeds), its peak over mean 1.57 to 1.66, its half-waves 14.4 to 18.7 nA, 611 mV of headroom at ss_cold, and the slicer comparator's offset at most 2.0 % of the on-level over 8 seeds.
 
-The VGA's offset servo holds its output offset within about 4 mV over 8 seeds, but the mismatch misses remain. Runs with the loop's nodes probed trace them to the detector's boosted attack (design review, R7-1): under mismatch its knee reference can sit within a few mV of the controller's knee, both comparators and the controller's op-amp lag the hold by 1.5 to 2.3 us, and the hold is carried past the knee, where alpha and the 9 ms release keep the gain far too low for the frame. Seven repairs were tried and are recorded in the design notes; removing the boost cures the eight seeds but breaks enable to settled at ss_cold. Enable to settled reads 473.6 us at ss_hot since the servo (R7-2). Every unmet row and every part not built yet is listed in `signoff/pending` with its reason.
+The VGA's offset servo holds its output offset within about 4 mV over 8 seeds, but the mismatch misses remain. Runs with the loop's nodes probed trace them to the detector's boosted attack (design review, R7-1): under mismatch its knee reference can sit within a few mV of the controller's knee, both comparators and the controller's op-amp lag the hold by 1.5 to 2.3 us, and the hold is carried past the knee, where alpha and the 9 ms release keep the gain far too low for the frame. Seven repairs were tried and are recorded in the design notes; removing the boost cures the eight seeds but breaks enable to settled at ss_cold. Enable to settled is unmet at every corner when EN rises into a carrier that is already running (R9-4): the preset ends during a full chip and the boosted attack carries the hold past its regulated value, or the preset already lies near the knee; five repairs are recorded in the design notes, none holding at every corner. Every unmet row and every part not built yet is listed in `signoff/pending` with its reason.
 
 ## Drawn blocks
 
@@ -56,7 +56,7 @@ The VGA and the controller are drawn by `layout/argil_vga.tcl` and `layout/argil
 | VGA | 84,963 um² | gain span for 34 dB of gain current, at least 28 dB | 33.2 dB | 33.3 dB | 33.1 dB | 33.3 dB |
 | controller | 69,002 um² | fall of i_gain for 6 dB of IENV above the knee, at least 28 dB | 40.0 dB | 39.8 dB | 38.5 dB | 39.6 dB |
 
-`doc/argil_vga_layout.png` and `doc/argil_ctrl_layout.png` show the two layouts. The corner crossings that the specification asks for were run once for every block's shortest bench (`doc/crossings.rst`), the VGA before its offset servo.
+`doc/argil_vga_layout.png` and `doc/argil_ctrl_layout.png` show the two layouts; the controller's picture was drawn before its power-down PMOS on IENV was added and is not redrawn yet. The corner crossings that the specification asks for were run once for every block's shortest bench (`doc/crossings.rst`), the VGA before its offset servo.
 
 Every leaf schematic is drawn with wires, signal from left to right between a VDD rail above and a VSS rail below, with pairs and mirrors drawn mirrored. Labels remain for ports, bulks, the enable and bias lines, and a few control nets between groups far apart on the sheet.
 
