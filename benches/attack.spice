@@ -28,7 +28,7 @@ foreach phase 0 2.5 5 7.5
   alterparam a2=2m
   alterparam phase={$phase}u
   reset
-  tran 0.1u 2.5m 0 0.1u
+  tran 0.2u 2.5m 0 0.2u
   let vin = v(inp) - v(inn)
   let vout = v(xdut.vop) - v(xdut.von)
   let knee = v(xdut.xctrl.mg) - v(xdut.xctrl.vm)
@@ -36,7 +36,7 @@ foreach phase 0 2.5 5 7.5
   alterparam a1=20m
   alterparam a2=40m
   reset
-  tran 0.1u 2.5m 0 0.1u
+  tran 0.2u 2.5m 0 0.2u
   let vin = v(inp) - v(inn)
   let vout = v(xdut.vop) - v(xdut.von)
   let knee = v(xdut.xctrl.mg) - v(xdut.xctrl.vm)

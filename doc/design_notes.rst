@@ -201,6 +201,9 @@ Keying source that kept rising
 Logic bench status hiding its count
    The sign-off logic bench ran the correlator's Icarus bench with -N, so a failing bench ended with status 1 before its counts were taken, and the planted fault corr_fill_wrap (265 failed checks) read as a bench with no value rather than as a failed logic_bench row (.ci/run of commit e31f132). The sign-off bench now runs it without -N, so the counts always reach the row, and make test keeps -N.
 
+Time-outs with a run on every core
+   The .ci/run of commit 247d622 cut every run of the attack, envelope, wake and listen benches at its time-out, and its spec check took 5626 s. On this machine 0.6 ms of the receiver takes 23 s on one free core and 47 s with eight runs at once, so benches sized on one core ran out of time with a run on every core. Every time-out is now tripled, and the attack bench steps at 0.2 us like the other whole-receiver benches instead of 0.1 us, which halves the largest share of the sign-off run.
+
 Noise bench settling with the clamp off
    The detector's start-up timer, its re-zero pulse train and the bias kick have no unique DC state. The noise bench's operating point at every corner settled with PRE high and CLAMP low, away from maximum gain, so its post step refused to integrate. A transient of the same deck settles within 1.5 ms with the clamp high and PRE low. The bench now finds each operating point by 1.5 ms of transient from power-up (ngspice's optran), after which the signal path sits within 10 mV of the transient's end state. The figure is 54.4 uV at ss_hot (signoff sim of the noise bench at four corners, VGA and controller extracted).
 
