@@ -77,7 +77,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Unless noted, each figure comes from the .ci/run of commit b39da75 on a clean clone. The VGA and the gain controller were simulated from their extracted layouts and every other block from its schematic. Later commits up to the one that carries this page change no circuit. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 70 C) and ff_hot (ff, 1.98 V, 70 C). Minimum and maximum are over those corners.
+Unless noted, each figure comes from the .ci/run of commit 91129ee on a clean clone. The VGA and the gain controller were simulated from their extracted layouts and every other block from its schematic. Later commits up to the one that carries this page change only documents. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 70 C) and ff_hot (ff, 1.98 V, 70 C). Minimum and maximum are over those corners.
 
 .. list-table::
    :header-rows: 1
@@ -96,11 +96,11 @@ Unless noted, each figure comes from the .ci/run of commit b39da75 on a clean cl
      - 8 uA at tt
      - 4.89 uA at 1 mV, 4.29 uA at 50 mV
    * - power-down current
-     -
-     - 1.15 nA
-     - 12.6 nA
+     - 0.50 nA
+     - 0.99 nA
+     - 13.2 nA
      - 50 nA at tt
-     - maximum at ff_hot
+     - worse of never enabled and 1 to 2 ms after 400 us of reception; maximum at ff_hot
    * - bias start-up
      - 18.0 us
      - 18.8 us
@@ -108,21 +108,21 @@ Unless noted, each figure comes from the .ci/run of commit b39da75 on a clean cl
      - 50 us
      -
    * - enable to settled SLICE, 1 mV
-     - 4.5 us
-     - 8.6 us
-     - 473.6 us
+     - 260.3 us
+     - 545.7 us
+     - 558.8 us
      - 200 us
-     - unmet at ss_hot, 92.7 us at ss_cold
+     - unmet at every corner; worst of EN at a chip boundary and EN at four phases of a carrier already running
    * - output envelope change, 1 to 50 mV
-     - 3.51 dB
-     - 3.64 dB
-     - 3.75 dB
+     - 3.52 dB
+     - 3.63 dB
+     - 3.77 dB
      - 6 dB
      -
    * - attack spread, 1 to 2 mV against 20 to 40 mV
-     - 3.80 %
-     - 7.71 %
-     - 17.65 %
+     - 3.51 %
+     - 7.95 %
+     - 18.03 %
      - 30 %
      - worst of four carrier phases, extracted
    * - loop ring
@@ -158,7 +158,7 @@ Unless noted, each figure comes from the .ci/run of commit b39da75 on a clean cl
 
 The Verilog-A envelope model of the loop, with its parameters taken from block simulations at the same corner, predicts the transistors' attack time constant within 3.27 % at tt, 6.78 % at ss_cold, 4.64 % at ss_hot and 10.47 % at ff_hot (limit 15 %), the worst of the 1 to 2 mV and 20 to 40 mV steps at carrier phase 0 (signoff sim of the model bench at each corner on commit 93029f5, VGA and controller extracted). The model and its parameters are described in the envelope model document.
 
-The VGA occupies 84,963 um² and the gain controller 69,002 um² in their drawn layouts, both clean in DRC (Magic's full rules and the kit's KLayout deck) and matched in LVS (netgen).
+The VGA occupies 84,963 um² and the gain controller 69,899 um² in their drawn layouts, both clean in DRC (Magic's full rules and the kit's KLayout deck) and matched in LVS (netgen).
 
 Noise
 -----
@@ -199,26 +199,23 @@ Unmet rows and open items
    * - Row
      - Best figure
      - Cause
-   * - enable to settled SLICE at ss_hot
-     - 473.6 us against 200 us
-     - held value carried about 11 mV above the crest after the clamp lets go
+   * - enable to settled SLICE, every corner
+     - 260.3 us at ss_cold to 558.8 us at ff_hot, against 200 us
+     - when EN rises during a full carrier chip the boosted attack carries the hold past its regulated value
    * - wake at 1 mV, 8 mismatch seeds at tt
-     - 5 of 8
-     - the boosted attack carries the hold past the knee in three seeds
-   * - wake at 50 mV, 8 seeds at tt
-     - 7 of 8
-     - same cause
+     - 4 of 8
+     - the boosted attack carries the hold past the knee
    * - envelope change, 8 seeds at tt
-     - 6 of 8 within 6 dB (3.38 to 6.68 dB), two at 13.6 and 14.1 dB
+     - 7 of 8 within 6 dB (3.57 to 4.37 dB), one at 10.9 dB
      - same cause
    * - attack spread, 8 seeds at tt
-     - 5 of 8 within 30 % (7.4 to 10.3 %)
+     - 7 of 8 within 30 % (5.28 to 18.27 %), one at 173 %
      - same cause
    * - enable to settled, 8 seeds at tt
-     - 4 of 8 within 200 us
+     - 1 of 8 within 200 us (184.3 us); three give no value
      - same cause
    * - SLICE toggles on noise alone (project row)
-     - 28 toggles in 3.5 ms at ss_cold, none raise IRQ
+     - 28 to 50 toggles in 3.5 ms, none raise IRQ
      - noise crests at ten times the receiver's density reach the 0.5 mV sensitivity
 
 The unmet rows, with every attempt made on them, are listed in the sign-off pending list, and the design review table gives each failing case.

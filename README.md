@@ -18,15 +18,15 @@ The datasheet, `doc/datasheet.rst`, describes the macro for its user: pins, oper
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit b39da75 with an empty HOME, which ended in SIGNOFF FAIL for `signoff/argil.toml` because enable_settle at ss_hot was not yet on the pending list. Later commits change no circuit or bench: they add that row and correct documents. The VGA and the controller were simulated from their extracted layouts and every other block from its schematic (the sign-off tool's table calls such a mixed run schematic). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 70 C) and ff_hot (ff, 1.98 V, 70 C).
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 91129ee with an empty HOME, which ended in SIGNOFF OPEN for `signoff/argil.toml` and SIGNOFF PASS for the two drawn blocks. Later commits change only documents and the pending list's texts. The VGA and the controller were simulated from their extracted layouts and every other block from its schematic (the sign-off tool's table calls such a mixed run schematic). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 70 C) and ff_hot (ff, 1.98 V, 70 C).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | met |
 |---|---|---|---|---|---|---|
 | active current, amp 0 / 1 mV / 50 mV | at most 8 uA at tt | 6.25 / 4.89 / 4.29 uA | | | | yes |
-| power-down current | at most 50 nA at tt (200 nA at ff_hot, stretch) | 1.15 nA | | | 12.6 nA | yes |
-| enable to settled slicer output, 1 mV | at most 200 us | 8.6 us | 92.7 us | 473.6 us | 4.5 us | no, ss_hot |
-| output envelope change, 1 to 50 mV | at most 6 dB | 3.64 dB | 3.51 dB | 3.75 dB | 3.69 dB | yes |
-| attack spread, worst of four carrier phases | at most 30 % | 7.71 % | 3.80 % | 16.4 % | 17.7 % | yes |
+| power-down current, the worse of never enabled and 1 to 2 ms after reception | at most 50 nA at tt (200 nA at ff_hot, stretch) | 0.99 nA | 0.50 nA | 1.32 nA | 13.2 nA | yes |
+| enable to settled slicer output, 1 mV, worst of EN at a chip boundary and at four phases of a running carrier | at most 200 us | 545.7 us | 260.3 us | 464.0 us | 558.8 us | no |
+| output envelope change, 1 to 50 mV | at most 6 dB | 3.63 dB | 3.52 dB | 3.77 dB | 3.69 dB | yes |
+| attack spread, worst of four carrier phases | at most 30 % | 7.95 % | 3.51 % | 16.4 % | 18.0 % | yes |
 | loop ring | at most 1 dB | 0.001 dB | 0.001 dB | 0.001 dB | 0.001 dB | yes |
 | largest small-step overshoot of a loop amplifier | at most 20 % | 14.8 % | 9.95 % | 5.24 % | 16.4 % | yes |
 | input noise, 50 to 200 kHz, at ss_hot (estimate from .noise) | at most 80 uV | | | 55.4 uV | | yes |
@@ -36,14 +36,14 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit b39d
 | wake detected, 0.5 mV (stretch) | detected | yes | yes | yes | yes | yes |
 | bias start-up | at most 50 us | 18.8 us | 20.4 us | 20.9 us | 18.0 us | yes |
 | knee (review case) | 0.25 to 0.5 mV | 0.347 mV | 0.487 mV | 0.374 mV | 0.274 mV | yes |
-| slicer toggles on noise alone, ten times the receiver's density (review case) | 0 | 48 | 28 | 38 | 40 | no |
-| wake at 1 mV, 8 fixed seeds at tt | detected | 5 of 8 | | | | no |
-| wake at 50 mV, 8 fixed seeds at tt (review case) | detected | 7 of 8 | | | | no |
-| envelope change, 8 seeds at tt | at most 6 dB | 3.38 to 14.1 dB | | | | no, 2 seeds |
-| attack spread, 8 seeds at tt | at most 30 % | 7.4 to 2269 % | | | | no, 3 seeds |
+| slicer toggles on noise alone, ten times the receiver's density (review case) | 0 | 50 | 28 | 38 | 46 | no |
+| wake at 1 mV, 8 fixed seeds at tt | detected | 4 of 8 | | | | no |
+| wake at 50 mV, 8 fixed seeds at tt (review case) | detected | 8 of 8 | | | | yes |
+| envelope change, 8 seeds at tt | at most 6 dB | 3.57 to 10.9 dB | | | | no, 1 seed |
+| attack spread, 8 seeds at tt | at most 30 % | 5.28 to 173 % | | | | no, 1 seed |
 | correlator bench failures and unknown outputs after reset (Icarus) | 0 and 0 | 0 and 0 | | | | yes |
 
-The block rows of the same run were all met at every corner: the VGA's law 0.964 to 0.997 dB per dB of gain current, the exponentiator's gate slope within 9.2 % of its mean, the rectifier's output with the carrier off at most 2.4 % of its output at 30 mV (1.0 % over 8 seeds), its peak over mean 1.57 to 1.66, its half-waves 14.4 to 18.7 nA, 611 mV of headroom at ss_cold, and the slicer comparator's offset at most 2.0 % of the on-level over 8 seeds.
+The block rows of the same run were all met at every corner: the VGA's law 0.964 to 0.997 dB per dB of gain current, the exponentiator's gate slope within 9.3 % of its mean, the rectifier's output with the carrier off at most 2.4 % of its output at 30 mV (1.0 % over 8 seeds), its peak over mean 1.57 to 1.66, its half-waves 14.4 to 18.7 nA, 611 mV of headroom at ss_cold, and the slicer comparator's offset at most 2.0 % of the on-level over 8 seeds.
 
 The VGA's offset servo holds its output offset within about 4 mV over 8 seeds, but the mismatch misses remain. Runs with the loop's nodes probed trace them to the detector's boosted attack (design review, R7-1): under mismatch its knee reference can sit within a few mV of the controller's knee, both comparators and the controller's op-amp lag the hold by 1.5 to 2.3 us, and the hold is carried past the knee, where alpha and the 9 ms release keep the gain far too low for the frame. Seven repairs were tried and are recorded in the design notes; removing the boost cures the eight seeds but breaks enable to settled at ss_cold. Enable to settled is unmet at every corner when EN rises into a carrier that is already running (R9-4): the preset ends during a full chip and the boosted attack carries the hold past its regulated value, or the preset already lies near the knee; five repairs are recorded in the design notes, none holding at every corner. Every unmet row and every part not built yet is listed in `signoff/pending` with its reason.
 
@@ -54,7 +54,7 @@ The VGA and the controller are drawn by `layout/argil_vga.tcl` and `layout/argil
 | block | area | row on the extracted block | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | VGA | 84,963 um² | gain span for 34 dB of gain current, at least 28 dB | 33.2 dB | 33.3 dB | 33.1 dB | 33.3 dB |
-| controller | 69,002 um² | fall of i_gain for 6 dB of IENV above the knee, at least 28 dB | 40.0 dB | 39.8 dB | 38.5 dB | 39.6 dB |
+| controller | 69,899 um² | fall of i_gain for 6 dB of IENV above the knee, at least 28 dB | 40.0 dB | 39.8 dB | 38.5 dB | 39.6 dB |
 
 `doc/argil_vga_layout.png` and `doc/argil_ctrl_layout.png` show the two layouts; the controller's picture was drawn before its power-down PMOS on IENV was added and is not redrawn yet. The corner crossings that the specification asks for were run once for every block's shortest bench (`doc/crossings.rst`), the VGA before its offset servo.
 
