@@ -24,7 +24,8 @@ ccoil INP INN 1n
 
 xdut VDD 0 EN INP INN SLICE argil_rx
 
-* a standard-cell input and its wire
+* an ideal 22 fF standing for a sky130_fd_sc_hd__buf_1 input (about 2 fF) and 20 fF of wire;
+* the cell itself is not instanced
 cslice SLICE 0 22f
 
 .save @m.xdut.xpk.xmot.msky130_fd_pr__nfet_01v8[id] v(slice) v(inp) v(inn) v(xdut.clamp) v(xdut.xpk.vc) v(xdut.ipk) v(xdut.xvga.g1p) v(xdut.xvga.g1n)
