@@ -319,3 +319,9 @@ Each finding of the plan reviews, with the case that fails, its severity, what w
      - Not fixed; repairs tried are in the design notes.
      - bench settle, EN at four chip phases
      - yes, four corners and two crossings
+   * - R9-5
+     - The preamble rule gave enable to settled only at sign-off corners (558.8 us); ff, 1.62 V, 0 C reaches 968.6 us.
+     - serious
+     - The datasheet gives that figure and a 1.22 ms preamble.
+     - settle crossing run
+     - yes, 02f22b8
