@@ -187,7 +187,7 @@ At tt and ff_hot the bench's operating point ends with the clamp released, so it
 Application
 -----------
 
-The coil and its 1 nF tuning capacitor sit across INP and INN with no other parts, and INN needs no external bias. EN high starts the bias in about 20 us, the detector's preset runs for about 50 us, and SLICE carries data within the enable-to-settled time above. A wake frame needs a preamble of Manchester bits that lasts at least the enable-to-settled time plus one bit ahead of the pattern. Enable to settled reaches 968.6 us at ff, 1.62 V, 0 C (signoff sim of the settle bench on the corner crossings, commit 02f22b8; the circuit is unchanged since), so the preamble must last at least 1.22 ms (five bits). The benches send eight 1 bits. The correlator should be reset with EN, so that every enable starts a fresh history, and IRQ stays high until the next reset. With the clock at 32.768 kHz each chip lasts 4.096 clocks; the correlator accepts edge intervals of two, three and four chips within windows of 6 to 10, 11 to 14 and 15 to 18 clocks. IRQ rises at the SLICE edge that ends the pattern's last chip or, where no edge follows that chip, 12 clocks after the edge that began it, so a frame may end with the pattern.
+The coil and its 1 nF tuning capacitor sit across INP and INN with no other parts, and INN needs no external bias. EN high starts the bias in about 20 us, the detector's preset runs for about 50 us, and SLICE carries data within the enable-to-settled time above. A wake frame needs a preamble of Manchester bits that lasts at least the enable-to-settled time plus one bit ahead of the pattern. Enable to settled reaches 968.6 us at ff, 1.62 V, 0 C, the latest of the four sign-off corners and the two crossings run (signoff sim of the settle bench on commit 02f22b8; the circuit is unchanged since), so the preamble must last at least 1.22 ms (five bits); with mismatch it can take longer, as the unmet rows below show. The benches send eight 1 bits. The correlator should be reset with EN, so that every enable starts a fresh history, and IRQ stays high until the next reset. With the clock at 32.768 kHz each chip lasts 4.096 clocks; the correlator accepts edge intervals of two, three and four chips within windows of 6 to 10, 11 to 14 and 15 to 18 clocks. IRQ rises at the SLICE edge that ends the pattern's last chip or, where no edge follows that chip, 12 clocks after the edge that began it, so a frame may end with the pattern.
 
 Unmet rows and open items
 -------------------------
